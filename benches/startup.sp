@@ -1,0 +1,91 @@
+refbuf_ibias start-up from presets and on a supply ramp
+* ---------------------------------------------------------------------------
+* startup.sp  current source start-up from presets and supply ramp
+* ---------------------------------------------------------------------------
+.param vdd=1.2
+
+* ---------------------------------------------------------------------------
+* Supplies and controls
+* ---------------------------------------------------------------------------
+* Enable follows the presets by 200 ns. The power-down devices take pg to
+* vdda and n1 to vss in that time, so the loop core is in its zero-current
+* state while the start-up nodes keep their preset, and only the start-up
+* branch can leave it.
+Vdda      vdda    0  {vdd}
+Vramp     vramp   0  pwl(0 0 1m {vdd})
+Ven       ensrc   0  pwl(0 0 200n 0 202n {vdd})
+Venb      enbsrc  0  pwl(0 {vdd} 200n {vdd} 202n 0)
+
+* ---------------------------------------------------------------------------
+* Inner nodes preset to ground
+* ---------------------------------------------------------------------------
+Rengnd    ensrc   engnd   1k
+Renbgnd   enbsrc  enbgnd  1k
+Xgnd      vdda 0 engnd enbgnd outgnd okgnd n1gnd n1gnd refbuf_ibias
+Vsensegnd outgnd  irefgnd 0
+Xloadgnd  vdda 0 engnd enbgnd irefgnd vbngnd vbcngnd vbpgnd vbcpgnd vbnfgnd vbpfgnd refbuf_cbias
+Cokgnd    okgnd   0  10f
+.ic v(n1gnd)=0 v(xgnd.vr)=0 v(xgnd.rm)=0 v(xgnd.pg)=0 v(xgnd.st)=0 v(xgnd.sd)=0 v(xgnd.x)=0 v(xgnd.d2)=0
+
+* ---------------------------------------------------------------------------
+* Inner nodes preset to supply
+* ---------------------------------------------------------------------------
+Renvdd    ensrc   envdd   1k
+Renbvdd   enbsrc  enbvdd  1k
+Xvdd      vdda 0 envdd enbvdd outvdd okvdd n1vdd n1vdd refbuf_ibias
+Vsensevdd outvdd  irefvdd 0
+Xloadvdd  vdda 0 envdd enbvdd irefvdd vbnvdd vbcnvdd vbpvdd vbcpvdd vbnfvdd vbpfvdd refbuf_cbias
+Cokvdd    okvdd   0  10f
+.ic v(n1vdd)={vdd} v(xvdd.vr)={vdd} v(xvdd.rm)={vdd} v(xvdd.pg)={vdd} v(xvdd.st)={vdd} v(xvdd.sd)={vdd} v(xvdd.x)={vdd} v(xvdd.d2)={vdd}
+
+* ---------------------------------------------------------------------------
+* Enabled through a 1 ms supply ramp
+* ---------------------------------------------------------------------------
+Renramp   vramp   enramp  1k
+Renbramp  0       enbramp 1k
+Xramp     vramp 0 enramp enbramp outramp okramp n1ramp n1ramp refbuf_ibias
+Vsenseramp outramp ireframp 0
+Xloadramp vramp 0 enramp enbramp ireframp vbnramp vbcnramp vbpramp vbcpramp vbnframp vbpframp refbuf_cbias
+Cokramp   okramp  0  10f
+
+.control
+set num_threads=1
+save i(vsensegnd) i(vsensevdd) i(vsenseramp)
+let edge = 201n
+
+* presets, fine steps; the currents 0.8 us after enable show the start
+tran 1n 30u 0 10n
+meas tran finalgnd avg i(vsensegnd) from=25u to=30u
+meas tran finalvdd avg i(vsensevdd) from=25u to=30u
+meas tran igndearly find i(vsensegnd) at=1u
+meas tran ivddearly find i(vsensevdd) at=1u
+
+* last time outside 0.9 to 1.1 of final
+let outgnd = abs(i(vsensegnd) - finalgnd) gt 0.1*abs(finalgnd)
+let outvdd = abs(i(vsensevdd) - finalvdd) gt 0.1*abs(finalvdd)
+let tgnd = vecmax(time*outgnd)
+let tvdd = vecmax(time*outvdd)
+
+* supply ramp, normal current from the ground preset
+tran 10n 1.1m 0 1u
+meas tran inormal avg i(vsensegnd) from=1.0m to=1.1m
+meas tran iendramp avg i(vsenseramp) from=1.05m to=1.1m
+meas tran irampmid find i(vsenseramp) at=0.9m
+
+* figures, printed only when the current source runs
+if inormal > 1e-8
+  let ibias = inormal*1e6
+  echo "ibias_ua = $&ibias"
+  if abs(tran1.finalgnd/inormal - 1) < 0.01
+    let gndus = (tran1.tgnd - edge)*1e6
+    echo "gnd_us = $&gndus"
+  end
+  if abs(tran1.finalvdd/inormal - 1) < 0.01
+    let vddus = (tran1.tvdd - edge)*1e6
+    echo "vdd_us = $&vddus"
+  end
+  let ratio = iendramp/inormal
+  echo "ramp_ratio = $&ratio"
+end
+.endc
+.end

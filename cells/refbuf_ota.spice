@@ -1,0 +1,71 @@
+* ---------------------------------------------------------------------------
+* refbuf_ota.spice  folded-cascode OTA with fast-charge leg
+* ---------------------------------------------------------------------------
+
+.subckt refbuf_ota vdda vss en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf
++ fast fastb
+
+* ---------------------------------------------------------------------------
+* Input pair
+* ---------------------------------------------------------------------------
+* 48 um2 of gate each for matching, W/L of 48 keeps it in weak inversion
+XM1   fold1 vp   tail  vss  sg13_lv_nmos w=48u l=1u ng=8
+XM2   fold2 vn   tail  vss  sg13_lv_nmos w=48u l=1u ng=8
+
+* ---------------------------------------------------------------------------
+* Tail
+* ---------------------------------------------------------------------------
+* 36 units of the reference finger, 10 uA at tt
+XMT   tail  vbn  vss   vss  sg13_lv_nmos w=36u l=1u ng=36
+* Fewer fingers than the main tail because vbnf is set at a higher current
+* density (its diode sees a sink current, not iref).
+XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=24u l=1u ng=24
+
+* ---------------------------------------------------------------------------
+* Folding sources
+* ---------------------------------------------------------------------------
+* 18 units, tail/2 plus a 1.7 uA branch at tt
+XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
+XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
+XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
+XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
+
+* ---------------------------------------------------------------------------
+* PMOS cascodes
+* ---------------------------------------------------------------------------
+* small gate keeps the folding-node pole far out
+XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=4u  l=1u
+XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=4u  l=1u
+
+* ---------------------------------------------------------------------------
+* NMOS cascode mirror
+* ---------------------------------------------------------------------------
+* 2 um length, because NMOS output resistance is poor in weak inversion
+XMN1  mir   vbcn src1  vss  sg13_lv_nmos w=8u  l=2u
+XMN2  vout  vbcn src2  vss  sg13_lv_nmos w=8u  l=2u
+* long for output resistance, W/L below 1 lifts VGS for the wide-swing window
+XMM1  src1  mir  vss   vss  sg13_lv_nmos w=2u  l=3u
+XMM2  src2  mir  vss   vss  sg13_lv_nmos w=2u  l=3u
+
+* ---------------------------------------------------------------------------
+* Fast-leg gate switches
+* ---------------------------------------------------------------------------
+XSN1  vbnf  fast  gtf  vss  sg13_lv_nmos w=0.5u l=0.13u
+XSN2  gtf   fastb vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XSP1  vbpf  fastb gpf  vdda sg13_lv_pmos w=0.5u l=0.13u
+XSP2  gpf   fast  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Power-down clamps
+* ---------------------------------------------------------------------------
+* Inner nodes go to vss in power-down so that every one has a DC path to a
+* rail. Minimum size keeps their gate leakage and the load on the folding
+* nodes small.
+XKT   tail  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+XKF1  fold1 enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+XKF2  fold2 enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+XKM   mir   enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+XKS1  src1  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+XKS2  src2  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+
+.ends refbuf_ota

@@ -1,0 +1,112 @@
+==================================================
+fumrefbuf mid-supply reference buffer, IHP SG13G2
+==================================================
+
+1 Description
+=============
+
+fumrefbuf holds 0.5·VDDA on a 5 to 30 pF ADC sampling node. It draws a few
+microamperes from VDDA when enabled and only leakage in power-down, and it
+raises READY once VOUT has settled after EN. It runs from 1.08 to 1.32 V on
+VDDA and on an independent logic supply VDDD, over 0 to 85 °C, on sg13_lv
+devices only.
+
+An rhigh divider of two 2 MOhm legs halves VDDA. A single-stage
+folded-cascode OTA with an NMOS input pair in weak inversion follows it in
+unity gain. Its output node is the dominant pole, so the load capacitor
+compensates the loop. The bias comes from a threshold-referenced current
+source, I = VGS/R on rhigh, whose VGS of about 0.46 V at tt makes the
+rhigh temperature and corner slope cancel most of the threshold slope. A
+wide-swing cascode generator turns its 0.5 uA into the OTA's bias lines. A
+second tail leg doubles the tail, the folding sources and the folded
+branches together during the first WAKE_CYCLES clock cycles, so that the
+output slews twice as fast while the non-dominant poles keep their distance
+from the unity-gain frequency.
+
+2 Pins
+======
+
+The pins of the macro are listed below.
+
+================  ==========  ==============  ==============================================
+Pin               Type        Domain          Function
+================  ==========  ==============  ==============================================
+VDDA              supply      1.08 to 1.32 V  analog supply
+VDDD              supply      1.08 to 1.32 V  logic supply, independent of VDDA
+VSS               ground                      common ground and substrate
+VOUT              output      VDDA            0.5·VDDA into 5 to 30 pF, VSS in power-down
+CLK               input       VDDD            1 MHz
+RST_N             input       VDDD            asynchronous reset, active low
+EN                input       VDDD            enable; low clears the sequencer at once
+WAKE_CYCLES[3:0]  input       VDDD            fast-charge cycles, static while EN is high
+READY             output      VDDD            high only while VOUT is settled
+================  ==========  ==============  ==============================================
+
+Every sequencer output is low in power-down, so a dead VDDD or an asserted
+RST_N parks the analog core.
+
+3 Blocks
+========
+
+Each analog block is one SPICE subcircuit in cells/. The table gives the
+ports and the role of each.
+
+============  ==============================================================  =======================================================
+Block         Ports                                                           Function
+============  ==============================================================  =======================================================
+refbuf_div    vdda vss en enb vmid                                            rhigh legs of 4 x 206 um each, PMOS switch at the top
+refbuf_ibias  vdda vss en enb iref bias_ok n1 ng                              VGS/R loop, start-up branch, iref output, bias_ok flag
+refbuf_cbias  vdda vss en enb iref vbn vbcn vbp vbcp vbnf vbpf                wide-swing cascode bias lines
+refbuf_ota    vdda vss en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf fast     folded-cascode OTA with fast leg and inner-node clamps
+              fastb
+refbuf_park   vdda vss en_a fast_a en enb fast fastb vout iref vbn vbcn vbp   VDDA-level control buffers, clamps on vout, iref and
+              vbcp vbnf vbpf                                                  every bias line
+refbuf_core   vdda vss en_a fast_a vout bias_ok                               the five blocks with estimated wire loads
+refbuf_seq    clk rst_n en wake_cycles_0..3 bias_ok en_a fast_a ready vddd    wake-up sequencer on sg13g2_stdcell
+              vss
+============  ==============================================================  =======================================================
+
+The current source brings its local loop out on n1 and ng, which
+refbuf_core joins, so that the stability bench can break the loop with a
+probe. The OTA takes en and enb for the clamps on its tail, folding and
+mirror nodes. refbuf_core also exists as refbuf_loop with the OTA's
+inverting input on a port of its own, for the loop bench.
+
+bias_ok compares the I·R drop across the loop resistor with the threshold
+of a detector device fed by 0.3 of the loop current. Both sides scale as
+VGS/R, so the flag trips at 0.55 to 0.85 of the final current at every
+corner rather than at a share of whatever current flows.
+
+4 Wake-up sequence
+==================
+
+EN low clears the synchronisers, the counters and every output at once, so
+power-down needs no clock. The rise of EN passes two flops, and en_a follows
+the second flop directly. fast_a is high for the first WAKE_CYCLES cycles
+after en_a. bias_ok passes two flops of its own. READY rises when the count
+has reached WAKE_CYCLES + 2 and bias_ok has been seen for 6 cycles, and it
+falls within two cycles if bias_ok is lost. The table below gives the
+sequence in CLK edges counted from the first rising edge after EN.
+
+=====================================  ==================================
+Event                                  Edge
+=====================================  ==================================
+en_a and fast_a rise                   2
+fast_a falls                           2 + WAKE_CYCLES
+READY rises                            max(WAKE_CYCLES + 4, s + 7)
+READY falls after bias_ok is lost      within 2 edges
+=====================================  ==================================
+
+Here s is the first edge that samples bias_ok high.
+
+5 Figures
+=========
+
+FIGURES
+
+6 Area
+======
+
+The OTA and the cascode bias generator are not drawn yet, so no area is
+given. The synthesised sequencer maps to 67 cells with 1179 um2 of cell
+area (Yosys statistics of syn/refbuf_seq.tcl).
