@@ -133,23 +133,19 @@ check wake_margin_negative [near [dict get $figures ready_margin_us] [expr {2.7 
 # ---------------------------------------------------------------------------
 # Missing and garbled input
 # ---------------------------------------------------------------------------
-must_fail table_missing {measure::read_table [file join $scratch absent.dat]}
-write_file [file join $scratch empty.dat] ""
-must_fail table_empty {measure::read_table [file join $scratch empty.dat]}
-write_file [file join $scratch text.dat] "time v(vout)\n0 0\n1e-9 abc\n2e-9 0.1\n"
-must_fail table_text {measure::read_table [file join $scratch text.dat]}
-write_file [file join $scratch short.dat] "time v(vout)\n0 0\n1e-9\n2e-9 0.1\n"
-must_fail table_short_row {measure::read_table [file join $scratch short.dat]}
-write_file [file join $scratch header.dat] "0 0\n1e-9 0.1\n2e-9 0.1\n"
-must_fail table_no_header {measure::read_table [file join $scratch header.dat]}
-write_file [file join $scratch back.dat] "time v(vout)\n0 0\n2e-9 0.1\n1e-9 0.1\n"
-must_fail table_time_back {measure::read_table [file join $scratch back.dat]}
-write_file [file join $scratch noready.dat] "time v(vout) v(vdda) i(Vdda)\n0 0 1.2 0\n1e-6 0.6 1.2 0\n2e-6 0.6 1.2 0\n"
-must_fail wake_no_ready {measure::wake_figures [measure::read_table [file join $scratch noready.dat]] $params}
-write_file [file join $scratch bad.par] "t_en\nvddd 1.2\n"
-must_fail params_garbled {measure::read_params [file join $scratch bad.par]}
-write_file [file join $scratch part.par] "vddd 1.2\nsettle_band 0.001\n"
-must_fail params_missing {measure::wake_figures [measure::read_table [file join $scratch low.dat]] [measure::read_params [file join $scratch part.par]]}
+set cases [file join $root tests cases]
+foreach name {empty.dat text.dat short_row.dat no_header.dat time_back.dat no_ready.dat garbled.par no_t_en.par} {
+    check case_$name [file exists [file join $cases $name]]
+}
+must_fail table_missing {measure::read_table [file join $cases absent.dat]}
+must_fail table_empty {measure::read_table [file join $cases empty.dat]}
+must_fail table_text {measure::read_table [file join $cases text.dat]}
+must_fail table_short_row {measure::read_table [file join $cases short_row.dat]}
+must_fail table_no_header {measure::read_table [file join $cases no_header.dat]}
+must_fail table_time_back {measure::read_table [file join $cases time_back.dat]}
+must_fail wake_no_ready {measure::wake_figures [measure::read_table [file join $cases no_ready.dat]] $params}
+must_fail params_garbled {measure::read_params [file join $cases garbled.par]}
+must_fail params_missing {measure::wake_figures [measure::read_table [file join $scratch low.dat]] [measure::read_params [file join $cases no_t_en.par]]}
 
 # ---------------------------------------------------------------------------
 # Post script end to end
