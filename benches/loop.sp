@@ -1,4 +1,4 @@
-loop: open-loop gain and phase margin of the buffer, double injection
+refbuf loop gain and phase margin by double injection
 * ---------------------------------------------------------------------------
 * loop.sp  loop gain of the core in unity-gain feedback
 * ---------------------------------------------------------------------------

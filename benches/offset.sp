@@ -1,3 +1,5 @@
+refbuf output error with mismatch
+* ---------------------------------------------------------------------------
 * offset.sp  signed output error of the core with mismatch
 * ---------------------------------------------------------------------------
 .include $ROOT/cells/refbuf_core.spice

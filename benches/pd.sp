@@ -1,3 +1,5 @@
+refbuf core supply current in power-down
+* ---------------------------------------------------------------------------
 * pd.sp  analog supply current of the core in power-down
 * ---------------------------------------------------------------------------
 .include $ROOT/cells/refbuf_core.spice

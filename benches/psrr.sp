@@ -1,4 +1,4 @@
-psrr: rejection of VDDA ripple in the output error
+refbuf supply rejection of the output error
 * ---------------------------------------------------------------------------
 * psrr.sp  supply rejection of the core in unity-gain feedback
 * ---------------------------------------------------------------------------

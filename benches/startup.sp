@@ -72,18 +72,38 @@ meas tran inormal avg i(vsensegnd) from=1.0m to=1.1m
 meas tran iendramp avg i(vsenseramp) from=1.05m to=1.1m
 meas tran irampmid find i(vsenseramp) at=0.9m
 
-* figures, printed only when the current source runs
-if inormal > 1e-8
-  let ibias = inormal*1e6
-  echo "ibias_ua = $&ibias"
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+* A preset run whose current is still under 50 nA at its end has not left
+* the zero-current state, and it is given the length of the run, 29.8 us
+* after enable, as its start time. A run that did start but disagrees with
+* the normal current prints nothing.
+let floor = 50n
+let ibias = inormal*1e6
+echo "ibias_ua = $&ibias"
+
+if tran1.finalgnd < floor
+  let gndus = (30u - edge)*1e6
+  echo "gnd_us = $&gndus"
+else
   if abs(tran1.finalgnd/inormal - 1) < 0.01
     let gndus = (tran1.tgnd - edge)*1e6
     echo "gnd_us = $&gndus"
   end
+end
+
+if tran1.finalvdd < floor
+  let vddus = (30u - edge)*1e6
+  echo "vdd_us = $&vddus"
+else
   if abs(tran1.finalvdd/inormal - 1) < 0.01
     let vddus = (tran1.tvdd - edge)*1e6
     echo "vdd_us = $&vddus"
   end
+end
+
+if inormal > floor
   let ratio = iendramp/inormal
   echo "ramp_ratio = $&ratio"
 end

@@ -1,3 +1,5 @@
+refbuf macro wake-up with the sequencer cells
+* ---------------------------------------------------------------------------
 * wake.sp  macro wake-up from EN with the sequencer cells running
 * ---------------------------------------------------------------------------
 .include $ROOT/cells/refbuf_core.spice
