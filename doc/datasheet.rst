@@ -102,7 +102,48 @@ Here s is the first edge that samples bias_ok high.
 5 Figures
 =========
 
-FIGURES
+The figures below are schematic results of the CI run of .ci/run on a fresh
+clone on 2026-12-25 (``signoff run signoff/refbuf.toml`` from ``make
+test``). A row that runs several settings gives its worst one. The five
+corners are those of the locked limits: tt, slow_cold (ss MOS, 0 °C,
+1.08 V), fast_hot (ff MOS, 85 °C, 1.32 V), low_current (ff MOS, wcs
+passives, 85 °C) and high_current (ss MOS, bcs passives, 0 °C). The last
+two pair the MOS and passive corners in the directions meant to give the
+lowest and the highest bias current. In this design low_current does give
+the lowest, but fast_hot gives a higher current than high_current.
+
+====================================  ======  =========  ========  ===========  ============  ===========
+Figure                                tt      slow_cold  fast_hot  low_current  high_current  Limit
+====================================  ======  =========  ========  ===========  ============  ===========
+VOUT error after READY (mV)           0.31    0.22       0.75      0.51         0.33          ≤ 4
+EN to VOUT settled (us)               16.74   6.90       16.75     16.98        4.55          ≤ 20
+EN to READY (us)                      18.20   18.20      18.20     18.20        18.20         ≤ 20
+READY after VOUT settled (us)         1.46    2.30       1.46      1.23         4.66          ≥ 0
+OTA gain (dB)                         66.3    67.1       60.4      64.0         63.9          ≥ 60
+Unity-gain bandwidth, 20 pF (kHz)     781     617        1037      563          1010          ≥ 500
+Phase margin, 5 to 30 pF (°)          77.5    79.7       74.4      77.2         77.6          ≥ 60
+Ripple rejection at 1 kHz (dB)        59.9    57.5       63.0      57.7         62.0          ≥ 40
+Power-down current (nA)               1.4     0.1        51.4      46.9         0.1           ≤ 100
+Start-up from ground (us)             0.75    0.64       0.75      1.09         0.35          ≤ 10
+Start-up from supply (us)             0.76    0.67       0.75      1.09         0.34          ≤ 10
+Current after 1 ms ramp / normal      1.00    1.00       1.00      1.00         1.00          0.9 to 1.1
+Bias current (uA)                     0.467   0.364      0.803     0.361        0.716
+Current source phase margin (°)       92.2    90.9       101.3     103.9        94.6          ≥ 45
+bias_ok rise, current / normal        0.74    0.83       0.57      0.58         0.79          0.5 to 0.9
+bias_ok fall, current / normal        0.71    0.78       0.57      0.56         0.76          0.3 to 0.9
+====================================  ======  =========  ========  ===========  ============  ===========
+
+The enabled VDDA current is 16.05 uA at tt, under the 30 uA limit and over
+the 15 uA stretch target. The offset from divider and OTA mismatch has a
+sigma of 1.75 mV over 30 samples at tt (limit 4 mV, untrimmed). With
+30 pF, WAKE_CYCLES = 0 and VDDA at 1.32 V, READY rises 1.59 us after VOUT
+has settled at low_current.
+
+With WAKE_CYCLES of 8 or more, the settling time follows the end of the
+fast-charge phase at tt, fast_hot and low_current, because turning the
+second tail leg off moves VOUT by more than 0.1 % once more. READY still
+rises at least 1.2 us later. The bias current spans 0.36 to 0.80 uA, so the
+OTA's bandwidth and slew rate vary by about the same factor of 2.2.
 
 6 Area
 ======

@@ -90,6 +90,13 @@ cause and fix. All were found in schematic runs of the benches named.
    * - psrr deck stopped with "indexing a scalar"
      - A one-point AC sweep gives a scalar, which cannot be indexed.
      - The rejection is taken from the scalar itself.
+   * - Planted start-up fault not caught (faults check)
+     - A preset run that stayed at zero current never reached 90 % of
+       the normal current, so the startup bench printed no start time to
+       judge.
+     - A preset run still under 50 nA at its end prints the length of
+       the run, 29.8 us, as its start time. The planted fault wires the
+       injector to the mirror gate, which holds the loop at zero current.
    * - A measure named like a node hid the node
      - ngspice vectors and node names share one name space.
      - Result names differ from node names.

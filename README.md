@@ -32,7 +32,41 @@ sg13g2_stdcell. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the schematic view, in the `signoff run
+signoff/refbuf.toml` that `make test` made in the CI run of .ci/run on a
+fresh clone on 2026-12-25. Each is the worst over the five corners of
+signoff/refbuf.limits.toml and every setting that its row runs, unless the
+row names one corner. Nothing is drawn yet, so no figure comes from an
+extracted layout.
+
+| Figure | Limit | Worst | Where |
+|--------|-------|-------|-------|
+| VOUT error after READY, typical corner | at most 4 mV | 0.31 mV | tt |
+| VOUT error after READY | at most 4 mV | 0.75 mV | fast_hot |
+| EN to VOUT settled within 0.1 % | at most 20 us | 16.98 us | low_current, WAKE_CYCLES = 15 |
+| EN to READY | at most 20 us | 18.20 us | slow_cold, WAKE_CYCLES = 15 |
+| READY rise after VOUT settled | at least 0 us | 1.23 us | low_current, WAKE_CYCLES = 15 |
+| READY rise after VOUT settled, 30 pF, WAKE_CYCLES = 0, 1.32 V | at least 0 us | 1.59 us | low_current |
+| Enabled VDDA current | at most 30 uA | 16.05 uA | tt |
+| Enabled VDDA current, stretch | at most 15 uA | 16.05 uA, missed | tt |
+| OTA open-loop gain | at least 60 dB | 60.39 dB | fast_hot |
+| Unity-gain bandwidth, 20 pF, fast leg off | at least 500 kHz | 563 kHz | low_current |
+| Phase margin, 5 to 30 pF, fast leg off and on | at least 60° | 74.4° | fast_hot, 30 pF, fast leg on |
+| VDDA ripple rejection at 1 kHz, stretch | at least 40 dB | 57.5 dB | slow_cold |
+| Offset sigma, 30 mismatch samples | at most 4 mV | 1.75 mV | tt |
+| Power-down VDDA current | at most 100 nA | 51.4 nA | fast_hot |
+| Start-up to 90 % of bias current, preset to ground | at most 10 us | 1.09 us | low_current |
+| Start-up to 90 % of bias current, preset to supply | at most 10 us | 1.09 us | low_current |
+| Bias current after a 1 ms ramp over its normal value | 0.9 to 1.1 | 1.00 | every corner |
+| Current source loop phase margin | at least 45° | 90.9° | slow_cold |
+| Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.57 to 0.83 | fast_hot, slow_cold |
+| Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.56 to 0.78 | low_current, slow_cold |
+
+Nine rows are not measured yet: the real-number model, the sequencer bench
+around it and the OpenROAD flow of the sequencer. They stand in
+signoff/pending with their reasons, as do the drawn OTA and cascode bias
+generator, the project's own layout-rule check and three of the four planted
+faults. `signoff run` therefore ends with SIGNOFF OPEN.
 
 ## 3 Use
 
