@@ -53,12 +53,11 @@ set num_threads=1
 save i(vsensegnd) i(vsensevdd) i(vsenseramp)
 let edge = 201n
 
-* presets, fine steps; the currents 0.8 us after enable show the start
+* presets, fine steps
 tran 1n 30u 0 10n
 meas tran finalgnd avg i(vsensegnd) from=25u to=30u
 meas tran finalvdd avg i(vsensevdd) from=25u to=30u
-meas tran igndearly find i(vsensegnd) at=1u
-meas tran ivddearly find i(vsensevdd) at=1u
+let runend = vecmax(time)
 
 * last time outside 0.9 to 1.1 of final
 let outgnd = abs(i(vsensegnd) - finalgnd) gt 0.1*abs(finalgnd)
@@ -70,7 +69,6 @@ let tvdd = vecmax(time*outvdd)
 tran 10n 1.1m 0 1u
 meas tran inormal avg i(vsensegnd) from=1.0m to=1.1m
 meas tran iendramp avg i(vsenseramp) from=1.05m to=1.1m
-meas tran irampmid find i(vsenseramp) at=0.9m
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -79,12 +77,12 @@ meas tran irampmid find i(vsenseramp) at=0.9m
 * the zero-current state, and it is given the length of the run, 29.8 us
 * after enable, as its start time. A run that did start but disagrees with
 * the normal current prints nothing.
-let floor = 50n
+let stuck = 50n
 let ibias = inormal*1e6
 echo "ibias_ua = $&ibias"
 
-if tran1.finalgnd < floor
-  let gndus = (30u - edge)*1e6
+if tran1.finalgnd < stuck
+  let gndus = (tran1.runend - edge)*1e6
   echo "gnd_us = $&gndus"
 else
   if abs(tran1.finalgnd/inormal - 1) < 0.01
@@ -93,8 +91,8 @@ else
   end
 end
 
-if tran1.finalvdd < floor
-  let vddus = (30u - edge)*1e6
+if tran1.finalvdd < stuck
+  let vddus = (tran1.runend - edge)*1e6
   echo "vdd_us = $&vddus"
 else
   if abs(tran1.finalvdd/inormal - 1) < 0.01
@@ -103,7 +101,7 @@ else
   end
 end
 
-if inormal > floor
+if inormal > stuck
   let ratio = iendramp/inormal
   echo "ramp_ratio = $&ratio"
 end
