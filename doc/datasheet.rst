@@ -15,9 +15,10 @@ An rhigh divider of two 2 MOhm legs halves VDDA. A single-stage
 folded-cascode OTA with an NMOS input pair in weak inversion follows it in
 unity gain. Its output node is the dominant pole, so the load capacitor
 compensates the loop. The bias comes from a threshold-referenced current
-source, I = VGS/R on rhigh, whose VGS of about 0.46 V at tt makes the
-rhigh temperature and corner slope cancel most of the threshold slope. A
-wide-swing cascode generator turns its 0.5 uA into the OTA's bias lines. A
+source, I = VGS/R on rhigh, whose reference device is sized for a VGS of
+at least 0.45 V at tt. Its current is 0.47 uA at tt and spans 0.36 to
+0.80 uA over the five corners (schematic, section 5). A wide-swing cascode
+generator turns this current into the OTA's bias lines. A
 second tail leg doubles the tail, the folding sources and the folded
 branches together during the first WAKE_CYCLES clock cycles, so that the
 output slews twice as fast while the non-dominant poles keep their distance
@@ -74,8 +75,9 @@ inverting input on a port of its own, for the loop bench.
 
 bias_ok compares the I·R drop across the loop resistor with the threshold
 of a detector device fed by 0.3 of the loop current. Both sides scale as
-VGS/R, so the flag trips at 0.55 to 0.85 of the final current at every
-corner rather than at a share of whatever current flows.
+VGS/R, so the flag trips at a fixed fraction of the final current rather
+than at a share of whatever current flows. Section 5 gives the trip points,
+0.56 to 0.83 of the final current over the five corners in the schematic.
 
 4 Wake-up sequence
 ==================
