@@ -97,6 +97,6 @@ that every failing item stands in signoff/pending with its reason.
 
 `.ci/run` checks the tools, installs the Debian packages that it needs and
 runs `make test`. It prints signoff/pending first. On this machine (8
-cores) the whole run took 599 s of wall time in the fresh-clone run of
+cores) the whole run took 533 s of wall time in the fresh-clone run of
 2026-12-25 that made the figures above, and it ends with SIGNOFF OPEN and
 exit status 0.
