@@ -22,14 +22,16 @@ XRN  iref vbn  vss  rhigh w=0.5u l=20u
 * One finger each at about 0.6 V of drain, like the tail at its 0.4 V, so
 * DIBL moves the sinks and the tail together and the folded branch tracks.
 XMN1 sn1  iref vss  vss  sg13_lv_nmos w=1u    l=1u
-XMN2 sn2  iref vss  vss  sg13_lv_nmos w=1u    l=1u
+* two units, the full iref, so that its drop on the replica resistor is
+* half of the reference VGS
+XMN2 sn2  iref vss  vss  sg13_lv_nmos w=2u    l=1u ng=2
 XMN5 sn5  iref vss  vss  sg13_lv_nmos w=1u    l=1u
 
 * The PMOS lines sit at vdda in power-down, and a lone off NMOS under them
 * leaks about 13 nA at fast_hot. A series switch on en stacks a second off
 * device under each sink and drops under 10 mV when on.
 XSN1 vbp  en   sn1  vss  sg13_lv_nmos w=1u    l=0.5u
-XSN2 vbcp en   sn2  vss  sg13_lv_nmos w=1u    l=0.5u
+XSN2 vbcp en   sn2  vss  sg13_lv_nmos w=2u    l=0.5u
 XSN5 vbpf en   sn5  vss  sg13_lv_nmos w=1u    l=0.5u
 
 * ---------------------------------------------------------------------------
@@ -39,17 +41,23 @@ XSN5 vbpf en   sn5  vss  sg13_lv_nmos w=1u    l=0.5u
 XMP1 vbp  vbp  vdda vdda sg13_lv_pmos w=2u    l=1u
 * fast-leg copy on its own diode
 XMP5 vbpf vbpf vdda vdda sg13_lv_pmos w=2u    l=1u
-* long narrow diode, sets about 0.2 V across the folding source
-XMP2 vbcp vbcp vdda vdda sg13_lv_pmos w=0.3u  l=10u
+* Replica of the output cascode on one rhigh segment of the reference
+* resistor. Its source sits I*R, half the reference VGS, under vdda, like
+* the folding node, so the folding source keeps about 0.2 V at every
+* corner. A long diode in strong inversion drifted by 0.2 V from 0 to 85 C.
+XRP  vdda pc   vdda rhigh w=0.5u l=115u
+XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=2u    l=1u
 
 * ---------------------------------------------------------------------------
 * NMOS lines
 * ---------------------------------------------------------------------------
 * L of 1 um or more on every device that holds off vdda in power-down
-XMP3 vbcn vbp  vdda vdda sg13_lv_pmos w=2u    l=1u
+XMP3 vbcn vbp  vdda vdda sg13_lv_pmos w=4u    l=1u ng=2
 XMP4 vbnf vbp  vdda vdda sg13_lv_pmos w=2u    l=1u
-* long narrow diode, sets about 0.2 V across the mirror
-XMN3 vbcn vbcn vss  vss  sg13_lv_nmos w=0.3u  l=10u
+* replica of the mirror cascode on one rhigh segment, for about 0.2 V
+* across the mirror
+XMN3 vbcn vbcn nc   vss  sg13_lv_nmos w=4u    l=2u
+XRN3 nc   vss  vss  rhigh w=0.5u l=84u
 * fast-leg tail copy on its own diode
 XMN4 vbnf vbnf vss  vss  sg13_lv_nmos w=1u    l=1u
 

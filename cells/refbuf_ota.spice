@@ -34,8 +34,8 @@ XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
 * PMOS cascodes
 * ---------------------------------------------------------------------------
 * small gate keeps the folding-node pole far out
-XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=4u  l=1u
-XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=4u  l=1u
+XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=8u  l=2u
+XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=8u  l=2u
 
 * ---------------------------------------------------------------------------
 * NMOS cascode mirror
