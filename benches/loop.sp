@@ -2,6 +2,11 @@ refbuf loop gain and phase margin by double injection
 * ---------------------------------------------------------------------------
 * loop.sp  loop gain of the core in unity-gain feedback
 * ---------------------------------------------------------------------------
+.include $ROOT/cells/refbuf_div.spice
+.include $ROOT/cells/refbuf_ibias.spice
+.include $ROOT/cells/refbuf_cbias.spice
+.include $ROOT/cells/refbuf_ota.spice
+.include $ROOT/cells/refbuf_park.spice
 .include $ROOT/cells/refbuf_core.spice
 
 .param cload=20p
