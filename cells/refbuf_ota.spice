@@ -38,6 +38,18 @@ XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=8u  l=2u
 XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=8u  l=2u
 
 * ---------------------------------------------------------------------------
+* Slew clamps
+* ---------------------------------------------------------------------------
+* While the pair slews, one input device takes the whole tail, more than its
+* folding source gives, and its folding node fell onto the tail. The device
+* then left saturation, and the change of its large gate charge pulled the
+* 1 MOhm vmid node, so VOUT overshot by 12 %. Each clamp holds its folding
+* node at about vbp - 0.35 V and is off in normal operation. Its drain is on
+* en, not vdda, because vbp sits at vdda in power-down.
+XCL1  en    vbp  fold1 vss  sg13_lv_nmos w=3u  l=0.3u
+XCL2  en    vbp  fold2 vss  sg13_lv_nmos w=3u  l=0.3u
+
+* ---------------------------------------------------------------------------
 * NMOS cascode mirror
 * ---------------------------------------------------------------------------
 * 2 um length, because NMOS output resistance is poor in weak inversion
