@@ -17,9 +17,12 @@ XM2   fold2 vn   tail  vss  sg13_lv_nmos w=48u l=1u ng=8
 * ---------------------------------------------------------------------------
 * 36 units of the reference finger, 10 uA at tt
 XMT   tail  vbn  vss   vss  sg13_lv_nmos w=36u l=1u ng=36
-* Fewer fingers than the main tail because vbnf is set at a higher current
-* density (its diode sees a sink current, not iref).
-XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=24u l=1u ng=24
+* Fast leg at half of the normal currents. A full second leg moved VOUT by
+* 1.05 mV when it turned off, as every inner node stepped, which is outside
+* the 0.6 mV settling band; at half the step is 0.52 mV. Fewer fingers than
+* half the main tail because vbnf is set at a higher current density (its
+* diode sees a sink current, not iref).
+XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=12u l=1u ng=12
 
 * ---------------------------------------------------------------------------
 * Folding sources
@@ -27,8 +30,8 @@ XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=24u l=1u ng=24
 * 18 units, tail/2 plus a 1.7 uA branch at tt
 XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
 XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
-XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
-XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
+XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=18u l=1u ng=9
+XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=18u l=1u ng=9
 
 * ---------------------------------------------------------------------------
 * PMOS cascodes
