@@ -45,7 +45,7 @@ XMP5 vbpf vbpf vdda vdda sg13_lv_pmos w=2u    l=1u
 * resistor. Its source sits I*R, half the reference VGS, under vdda, like
 * the folding node, so the folding source keeps about 0.2 V at every
 * corner. A long diode in strong inversion drifted by 0.2 V from 0 to 85 C.
-XRP  vdda pc   vdda rhigh w=0.5u l=115u
+XRP  vdda pc   vss  rhigh w=0.5u l=115u
 XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=2u    l=1u
 
 * ---------------------------------------------------------------------------

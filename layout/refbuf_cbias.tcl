@@ -1,0 +1,531 @@
+# ---------------------------------------------------------------------------
+# refbuf_cbias.tcl  layout of the cascode bias generator
+# ---------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/refbuf_cbias.tcl
+
+# Magic reports an error in its command-line script and still exits with 0,
+# so the script sources itself under catch to hand make a failing status and
+# to leave no GDS behind.
+if {![info exists cbias_guarded]} {
+    set cbias_guarded 1
+    if {[catch {source [info script]} message]} {
+        puts stderr "refbuf_cbias.tcl: $message"
+        file delete build/layout/refbuf_cbias.gds
+        exit 1
+    }
+    quit -noprompt
+}
+
+drc off
+random seed 1
+cellname rename (UNNAMED) refbuf_cbias
+load refbuf_cbias
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [grid [expr {min($x0, $x1)}]]
+    set xb [grid [expr {max($x0, $x1)}]]
+    set ya [grid [expr {min($y0, $y1)}]]
+    set yb [grid [expr {max($y0, $y1)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# The metal1 pad is no wider than a stub, so that a pad never leaves a
+# notch beside the contact strip that a stub starts from.
+proc via {x y} {
+    rect via1   [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc wire1 {x y0 y1} {
+    rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc label_at {name} {
+    select clear
+    findlabel $name
+    lassign [box values] x y
+    return [list [grid $x] [grid $y]]
+}
+
+proc move_cell {name dx dy} {
+    select cell $name
+    if {$dx > 0} {move e [grid $dx]um} elseif {$dx < 0} {move w [grid [expr {-$dx}]]um}
+    if {$dy > 0} {move n [grid $dy]um} elseif {$dy < 0} {move s [grid [expr {-$dy}]]um}
+    select clear
+}
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# One finger per generator call, gate contact on top only and no vias, so
+# that every terminal is reached by stubs drawn here.
+set mos_options {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+
+# Half the width that a finger, its stubs and their via pads take up
+proc half_extent {l} {
+    return [expr {$l / 2.0 + 0.46}]
+}
+
+# Places a finger with its gate contact centred on (x, gate_y)
+proc place_mos {name model w l x gate_y} {
+    global mos_options device
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$model $name w $w l $l {*}$mos_options
+    load refbuf_cbias
+    lassign [label_at $name/G] gx gy
+    move_cell $name [expr {$x - $gx}] [expr {$gate_y - $gy}]
+    foreach terminal {D G S} {
+        set device($name,$terminal) [label_at $name/$terminal]
+    }
+}
+
+# The stub column sits 0.12 um outside the contact, which keeps it one
+# spacing away from the gate contact when it runs past it.
+proc stub_x {name terminal} {
+    global device
+    set x [lindex $device($name,$terminal) 0]
+    return [expr {$terminal eq "D" ? $x - 0.12 : $x + 0.12}]
+}
+
+proc stub {name terminal y {with_via 1}} {
+    global device
+    set x [stub_x $name $terminal]
+    set y_terminal [lindex $device($name,$terminal) 1]
+    wire1 $x $y_terminal $y
+    if {$with_via} {
+        via $x $y
+    }
+    return $x
+}
+
+proc bridge {name terminal} {
+    global device
+    lassign $device($name,G) gx gy
+    set x [stub_x $name $terminal]
+    set y_terminal [lindex $device($name,$terminal) 1]
+    wire1 $x $y_terminal [expr {$gy + 0.08}]
+    rect metal1 $gx [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
+}
+
+proc gate_via {name} {
+    global device
+    via {*}$device($name,G)
+    return [lindex $device($name,G) 0]
+}
+
+# ---------------------------------------------------------------------------
+# Tracks
+# ---------------------------------------------------------------------------
+# Horizontal wires are metal2 tracks and vertical wires are metal1 stubs, so
+# wires of different nets cross without touching. Each channel between two
+# device rows holds one set of tracks for the row above and one for the row
+# below, joined at the left end, because the stubs of the two rows would
+# otherwise meet wherever their x positions coincide.
+# track(KEY) is the track's y, reach(KEY) the x positions that it must cover
+proc track_add {key x} {
+    global reach
+    lappend reach($key) $x
+}
+
+proc track_paint {key} {
+    global track reach
+    set xs [lsort -real $reach($key)]
+    rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$track($key) - 0.15}] \
+        [expr {[lindex $xs end] + 0.15}] [expr {$track($key) + 0.15}]
+}
+
+set pitch_track 0.70
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+# Rows from the bottom: NMOS mirror on iref, switches and NMOS line diodes,
+# PMOS mirror on vbp with the vbpf and vbcp diodes at its ends. The mirrors
+# are mirror-symmetric about x = axis with a dummy at each end. Their
+# fingers keep the unit widths of the OTA's tail (1 um) and folding sources
+# (2 um), because narrower fingers here moved the OTA's bias by up to 13 %
+# through the narrow-width effect. The one-unit devices therefore cannot sit
+# on the axis, and each pair of them (n1 and n5, p1 and p4) flanks it.
+set mirror_n {dn n0 n2 n1 n5 n2 n0 dn}
+set mirror_p {p5 dp p3 p1 p4 p3 dp p2}
+set misc_row {sn1 sn2 sn5 mn3 mn4}
+
+# slot  model  w     l     drain  gate  source
+array set role {
+    n0   {nmos  1.00  1.00  iref   iref  vss}
+    n1   {nmos  1.00  1.00  sn1    iref  vss}
+    n2   {nmos  1.00  1.00  sn2    iref  vss}
+    n5   {nmos  1.00  1.00  sn5    iref  vss}
+    dn   {nmos  1.00  1.00  vss    vss   vss}
+    p1   {pmos  2.00  1.00  vbp    vbp   vdda}
+    p3   {pmos  2.00  1.00  vbcn   vbp   vdda}
+    p4   {pmos  2.00  1.00  vbnf   vbp   vdda}
+    dp   {pmos  2.00  1.00  vdda   vdda  vdda}
+    p5   {pmos  2.00  1.00  vbpf   vbpf  vdda}
+    p2   {pmos  2.00  1.00  vbcp   vbcp  pc}
+    sn1  {nmos  1.00  0.50  vbp    en    sn1}
+    sn2  {nmos  2.00  0.50  vbcp   en    sn2}
+    sn5  {nmos  1.00  0.50  vbpf   en    sn5}
+    mn3  {nmos  4.00  2.00  vbcn   vbcn  nc}
+    mn4  {nmos  1.00  1.00  vbnf   vbnf  vss}
+}
+
+set gap_device 0.34
+set pitch_unit [expr {2 * [half_extent 1.0] + $gap_device}]
+set slots      [expr {max([llength $mirror_n], [llength $mirror_p])}]
+
+# The joins and the tie column take the left margin
+set margin_left [expr {0.60 + 5 * $pitch_track + 0.60}]
+set axis [expr {$margin_left + [half_extent 1.0] + $pitch_unit * ($slots - 1) / 2.0}]
+
+proc widest {slots} {
+    global role
+    set widths {}
+    foreach slot $slots {
+        lappend widths [lindex $role($slot) 1]
+    }
+    return [tcl::mathfunc::max {*}$widths]
+}
+
+# Vertical budget
+set rail_vss     0.30
+set rail_half    0.30
+set mirror_gate  [expr {$rail_vss + $rail_half + 0.60 + [widest $mirror_n] + 0.22}]
+
+# Channel between the mirror and the switches, from the bottom
+set c2_keys {sn1.l sn2.l sn5.l sn1.u sn2.u sn5.u vss.u nc.u}
+set k 1
+foreach key $c2_keys {
+    set track($key) [expr {$mirror_gate + $k * $pitch_track}]
+    incr k
+}
+set misc_gate [expr {$track(nc.u) + 0.15 + 0.45 + [widest $misc_row] + 0.22}]
+
+# Channel between the switches and the PMOS row, from the bottom
+set c1_keys {vbp.l vbcp.l vbpf.l vbcn.l vbnf.l vbp.u vbcn.u vbnf.u vbpf.u vbcp.u pc.u}
+set k 1
+foreach key $c1_keys {
+    set track($key) [expr {$misc_gate + $k * $pitch_track}]
+    incr k
+}
+set pmos_gate [expr {$track(pc.u) + 0.15 + 0.45 + [widest $mirror_p] + 0.22}]
+set rail_vdda [expr {$pmos_gate + 1.00}]
+set top_edge  [expr {$rail_vdda + 0.15 + 0.45}]
+
+set track(iref.gate) $mirror_gate
+set track(en.gate)   $misc_gate
+set track(vbp.gate)  $pmos_gate
+
+# ---------------------------------------------------------------------------
+# Device placement
+# ---------------------------------------------------------------------------
+proc place_row {slots gate_y first_x pitch} {
+    global role count
+    set placed {}
+    set x $first_x
+    foreach slot $slots {
+        lassign $role($slot) model w l
+        incr count($slot)
+        set name x$slot\_$count($slot)
+        place_mos $name $model $w $l $x $gate_y
+        lappend placed $name $slot
+        set x [expr {$x + $pitch}]
+    }
+    return $placed
+}
+
+set first_n [expr {$axis - $pitch_unit * ([llength $mirror_n] - 1) / 2.0}]
+set first_p [expr {$axis - $pitch_unit * ([llength $mirror_p] - 1) / 2.0}]
+set row_n [place_row $mirror_n $mirror_gate $first_n $pitch_unit]
+set row_p [place_row $mirror_p $pmos_gate $first_p $pitch_unit]
+
+# The switch row is packed by each finger's own extent
+set widths {}
+foreach slot $misc_row {
+    lappend widths [expr {2 * [half_extent [lindex $role($slot) 2]]}]
+}
+set span [expr {[tcl::mathop::+ {*}$widths] + $gap_device * ([llength $misc_row] - 1)}]
+set x [expr {$axis - $span / 2.0}]
+set row_m {}
+foreach slot $misc_row width $widths {
+    lassign $role($slot) model w l
+    set name x$slot
+    place_mos $name $model $w $l [expr {$x + $width / 2.0}] $misc_gate
+    lappend row_m $name $slot
+    set x [expr {$x + $width + $gap_device}]
+}
+
+set left_edge  [expr {min($first_n, $first_p) - [half_extent 1.0]}]
+set right_edge [expr {2 * $axis - $left_edge}]
+
+# ---------------------------------------------------------------------------
+# Mirror row wiring
+# ---------------------------------------------------------------------------
+foreach {name slot} $row_n {
+    lassign $role($slot) model w l drain gate source
+    stub $name S $rail_vss 0
+    if {$slot eq "dn"} {
+        stub $name D $rail_vss 0
+        bridge $name S
+        continue
+    }
+    track_add iref.gate [gate_via $name]
+    if {$drain eq "iref"} {
+        bridge $name D
+    } else {
+        track_add $drain.l [stub $name D $track($drain.l)]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Switch row wiring
+# ---------------------------------------------------------------------------
+foreach {name slot} $row_m {
+    lassign $role($slot) model w l drain gate source
+    track_add $drain.l [stub $name D $track($drain.l)]
+    track_add $source.u [stub $name S $track($source.u)]
+    if {$gate eq "en"} {
+        track_add en.gate [gate_via $name]
+    } else {
+        bridge $name D
+    }
+}
+
+# ---------------------------------------------------------------------------
+# PMOS row wiring
+# ---------------------------------------------------------------------------
+foreach {name slot} $row_p {
+    lassign $role($slot) model w l drain gate source
+    switch -- $slot {
+        dp {
+            stub $name S $rail_vdda 0
+            stub $name D $rail_vdda 0
+            bridge $name S
+        }
+        p5 {
+            stub $name S $rail_vdda 0
+            track_add vbpf.u [stub $name D $track(vbpf.u)]
+            bridge $name D
+        }
+        p2 {
+            track_add pc.u [stub $name S $track(pc.u)]
+            track_add vbcp.u [stub $name D $track(vbcp.u)]
+            bridge $name D
+        }
+        default {
+            stub $name S $rail_vdda 0
+            track_add vbp.gate [gate_via $name]
+            track_add $drain.u [stub $name D $track($drain.u)]
+            if {$drain eq "vbp"} {
+                bridge $name D
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Joins at the left end
+# ---------------------------------------------------------------------------
+set join_x [expr {$left_edge - 0.60}]
+foreach net {vbp vbcp vbpf vbcn vbnf} {
+    wire1 $join_x $track($net.l) $track($net.u)
+    foreach part {l u} {
+        via $join_x $track($net.$part)
+        track_add $net.$part $join_x
+    }
+    set join_x [expr {$join_x - $pitch_track}]
+}
+set join_x [expr {$left_edge - 0.60}]
+foreach net {sn1 sn2 sn5} {
+    wire1 $join_x $track($net.l) $track($net.u)
+    foreach part {l u} {
+        via $join_x $track($net.$part)
+        track_add $net.$part $join_x
+    }
+    set join_x [expr {$join_x - $pitch_track}]
+}
+
+# vss channel track down to the rail, over a substrate tie column
+set tie_x [expr {$left_edge - 0.60 - 5 * $pitch_track}]
+wire1 $tie_x $rail_vss $track(vss.u)
+via $tie_x $track(vss.u)
+track_add vss.u $tie_x
+rect psubdiff [expr {$tie_x - 0.15}] [expr {$rail_vss - 0.15}] \
+    [expr {$tie_x + 0.15}] [expr {$track(vss.u) - 0.60}]
+rect psubdiffcont [expr {$tie_x - 0.08}] [expr {$rail_vss - 0.08}] \
+    [expr {$tie_x + 0.08}] [expr {$track(vss.u) - 0.67}]
+
+# ---------------------------------------------------------------------------
+# Resistors
+# ---------------------------------------------------------------------------
+# Straight segments joined in series by metal1 at alternate ends. Every
+# resistor's top contacts line up one spacing under the wiring levels.
+set lane_pc   [expr {$right_edge + 0.60}]
+set lane_iref [expr {$lane_pc + $pitch_track}]
+set lane_nc   [expr {$lane_iref + $pitch_track}]
+
+set level(iref) [expr {$rail_vdda - $rail_half - 0.45 - 2 * $pitch_track}]
+set level(nc)   [expr {$level(iref) + $pitch_track}]
+set level(pc)   [expr {$level(nc) + $pitch_track}]
+set top_contact [expr {$level(iref) - $pitch_track}]
+
+# name  segments  length
+set resistors {
+    xrn3  7  12.0
+    xrn   2  10.0
+    xrp  10  11.5
+}
+
+set x [expr {$lane_nc + 1.00}]
+foreach {name segments length} $resistors {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rhigh $name w 0.5 l $length nx $segments bar 0 guard 0 vias 0
+    load refbuf_cbias
+    select cell $name
+    lassign [select bbox] bx0 by0 bx1 by1
+    lassign [label_at $name/R1_0] rx ry
+    move_cell $name [expr {$x - $bx0}] [expr {$top_contact - $ry}]
+    for {set i 0} {$i < $segments} {incr i} {
+        set top($name,$i)    [label_at $name/R1_$i]
+        set bottom($name,$i) [label_at $name/R2_$i]
+    }
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set end [expr {$i % 2 ? "top" : "bottom"}]
+        lassign [set ${end}($name,$i)] xa ya
+        lassign [set ${end}($name,[expr {$i + 1}])] xb
+        rect metal1 $xa [expr {$ya - 0.10}] $xb [expr {$ya + 0.10}]
+    }
+    set x [expr {$x + ($bx1 - $bx0) + 1.00}]
+}
+
+# nc to the top of xrn3, vss from its bottom to the rail
+lassign $top(xrn3,0) px py
+wire1 $px $py $level(nc)
+via $px $level(nc)
+lassign $bottom(xrn3,6) vx vy
+wire1 $vx $vy $rail_vss
+
+# iref and vbn on xrn
+lassign $top(xrn,0) ix iy
+wire1 $ix $iy $level(iref)
+via $ix $level(iref)
+lassign $top(xrn,1) bx by
+set vbn_patch [list [expr {$bx - 0.23}] [expr {$by - 0.10}] [expr {$bx + 0.23}] [expr {$by + 0.25}]]
+
+# pc and vdda on xrp
+lassign $top(xrp,0) cx cy
+wire1 $cx $cy $level(pc)
+via $cx $level(pc)
+lassign $top(xrp,9) dx dy
+wire1 $dx $dy $rail_vdda
+
+# Lanes from the channel tracks up to the levels
+wire1 $lane_pc $track(pc.u) $level(pc)
+via $lane_pc $track(pc.u)
+via $lane_pc $level(pc)
+track_add pc.u $lane_pc
+rect metal2 [expr {$lane_pc - 0.15}] [expr {$level(pc) - 0.15}] [expr {$cx + 0.15}] [expr {$level(pc) + 0.15}]
+
+wire1 $lane_iref $track(iref.gate) $level(iref)
+via $lane_iref $track(iref.gate)
+via $lane_iref $level(iref)
+track_add iref.gate $lane_iref
+rect metal2 [expr {$lane_iref - 0.15}] [expr {$level(iref) - 0.15}] [expr {$ix + 0.15}] [expr {$level(iref) + 0.15}]
+
+wire1 $lane_nc $track(nc.u) $level(nc)
+via $lane_nc $track(nc.u)
+via $lane_nc $level(nc)
+track_add nc.u $lane_nc
+rect metal2 [expr {$lane_nc - 0.15}] [expr {$level(nc) - 0.15}] [expr {$px + 0.15}] [expr {$level(nc) + 0.15}]
+
+# ---------------------------------------------------------------------------
+# Tracks, rails and ties
+# ---------------------------------------------------------------------------
+foreach key [array names reach] {
+    track_paint $key
+}
+
+set block_left [expr {$tie_x - 0.60}]
+
+# vss rail over a substrate tie strip
+rect metal1 $block_left [expr {$rail_vss - $rail_half}] $vx [expr {$rail_vss + $rail_half}]
+rect psubdiff [expr {$tie_x - 0.15}] [expr {$rail_vss - 0.15}] \
+    $right_edge [expr {$rail_vss + 0.15}]
+rect psubdiffcont [expr {$tie_x - 0.08}] [expr {$rail_vss - 0.08}] \
+    [expr {$right_edge - 0.07}] [expr {$rail_vss + 0.08}]
+
+# vdda rail over an NWell tie strip
+set pmos_left  [expr {$first_p - [half_extent 1.0]}]
+set pmos_right [expr {2 * $axis - $pmos_left}]
+rect metal1 $pmos_left [expr {$rail_vdda - $rail_half}] $dx [expr {$rail_vdda + $rail_half}]
+rect nsubdiff $pmos_left [expr {$rail_vdda - 0.15}] $pmos_right [expr {$rail_vdda + 0.15}]
+rect nsubdiffcont [expr {$pmos_left + 0.07}] [expr {$rail_vdda - 0.08}] \
+    [expr {$pmos_right - 0.07}] [expr {$rail_vdda + 0.08}]
+rect nwell [expr {$pmos_left - 0.31}] [expr {$pmos_gate - [widest $mirror_p] - 0.22 - 0.31}] \
+    [expr {$pmos_right + 0.31}] $top_edge
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+proc track_port {name key} {
+    global track reach
+    set x [lindex [lsort -real $reach($key)] 0]
+    port_label $name metal2 [expr {$x - 0.15}] [expr {$track($key) - 0.15}] \
+        [expr {$x + 0.15}] [expr {$track($key) + 0.15}]
+}
+
+port_label vdda metal1 $pmos_left [expr {$rail_vdda - $rail_half}] \
+    [expr {$pmos_left + 0.60}] [expr {$rail_vdda + $rail_half}]
+port_label vss metal1 $block_left [expr {$rail_vss - $rail_half}] \
+    [expr {$block_left + 0.60}] [expr {$rail_vss + $rail_half}]
+track_port en   en.gate
+track_port iref iref.gate
+track_port vbp  vbp.u
+track_port vbcn vbcn.u
+track_port vbnf vbnf.u
+track_port vbpf vbpf.u
+track_port vbcp vbcp.u
+port_label vbn metal1 {*}$vbn_patch
+
+# enb has no device in this block, only its pin
+set enb_y [expr {$track(pc.u) + $pitch_track}]
+port_label enb metal2 [expr {$block_left + 0.20}] [expr {$enb_y - 0.15}] \
+    [expr {$block_left + 0.80}] [expr {$enb_y + 0.15}]
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+select top cell
+puts "refbuf_cbias: [select bbox] um"
+
+drc on
+drc check
+drc catchup
+drc count total
+
+file mkdir build/layout
+file delete build/layout/refbuf_cbias.gds
+gds write build/layout/refbuf_cbias.gds
+
+# Magic leaves nSD and EXTBlock off rhigh, and the kit's rules and Magic's
+# own GDS reader both need them.
+puts [exec $env(PYTHON_EXE) [file join [file dirname [info script]] refbuf_cbias_gds.py] \
+    build/layout/refbuf_cbias.gds]
