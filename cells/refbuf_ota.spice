@@ -37,8 +37,8 @@ XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=18u l=1u ng=9
 * PMOS cascodes
 * ---------------------------------------------------------------------------
 * small gate keeps the folding-node pole far out
-XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=8u  l=2u
-XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=8u  l=2u
+XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=8u  l=2u ng=2
+XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=8u  l=2u ng=2
 
 * ---------------------------------------------------------------------------
 * Slew clamps
@@ -56,11 +56,11 @@ XCL2  en    vbp  fold2 vss  sg13_lv_nmos w=3u  l=0.3u
 * NMOS cascode mirror
 * ---------------------------------------------------------------------------
 * 2 um length, because NMOS output resistance is poor in weak inversion
-XMN1  mir   vbcn src1  vss  sg13_lv_nmos w=8u  l=2u
-XMN2  vout  vbcn src2  vss  sg13_lv_nmos w=8u  l=2u
+XMN1  mir   vbcn src1  vss  sg13_lv_nmos w=8u  l=2u ng=2
+XMN2  vout  vbcn src2  vss  sg13_lv_nmos w=8u  l=2u ng=2
 * long for output resistance, W/L below 1 lifts VGS for the wide-swing window
-XMM1  src1  mir  vss   vss  sg13_lv_nmos w=2u  l=3u
-XMM2  src2  mir  vss   vss  sg13_lv_nmos w=2u  l=3u
+XMM1  src1  mir  vss   vss  sg13_lv_nmos w=2u  l=3u ng=2
+XMM2  src2  mir  vss   vss  sg13_lv_nmos w=2u  l=3u ng=2
 
 * ---------------------------------------------------------------------------
 * Fast-leg gate switches

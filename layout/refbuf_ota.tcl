@@ -1,0 +1,530 @@
+# ---------------------------------------------------------------------------
+# refbuf_ota.tcl  layout of the folded-cascode OTA
+# ---------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/refbuf_ota.tcl
+
+# Magic reports an error in its command-line script and still exits with 0,
+# so the body runs under catch, which leaves no GDS behind and exits with 1.
+if {![info exists ota_guarded]} {
+    set ota_guarded 1
+    if {[catch {source [info script]} message]} {
+        puts stderr "refbuf_ota.tcl: $message"
+        file delete build/layout/refbuf_ota.gds
+        exit 1
+    }
+    quit -noprompt
+}
+
+drc off
+random seed 1
+cellname rename (UNNAMED) refbuf_ota
+load refbuf_ota
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [grid [expr {min($x0, $x1)}]]
+    set xb [grid [expr {max($x0, $x1)}]]
+    set ya [grid [expr {min($y0, $y1)}]]
+    set yb [grid [expr {max($y0, $y1)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Pads are no wider than a stub, which leaves no metal1 notch beside them
+proc via {x y} {
+    rect via1   [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc wire1 {x y0 y1} {
+    rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc label_at {name} {
+    select clear
+    findlabel $name
+    lassign [box values] x y
+    return [list [grid $x] [grid $y]]
+}
+
+proc move_cell {name dx dy} {
+    select cell $name
+    if {$dx > 0} {move e [grid $dx]um} elseif {$dx < 0} {move w [grid [expr {-$dx}]]um}
+    if {$dy > 0} {move n [grid $dy]um} elseif {$dy < 0} {move s [grid [expr {-$dy}]]um}
+    select clear
+}
+
+# ---------------------------------------------------------------------------
+# Fingers
+# ---------------------------------------------------------------------------
+# slot  model  w     l     drain  gate   source
+array set role {
+    t    {nmos  1.00  1.00  tail   vbn    vss}
+    tf   {nmos  1.00  1.00  tail   gtf    vss}
+    dt   {nmos  1.00  1.00  vss    vss    vss}
+    a    {nmos  6.00  1.00  fold1  vp     tail}
+    b    {nmos  6.00  1.00  fold2  vn     tail}
+    da   {nmos  6.00  1.00  vss    vss    vss}
+    na   {nmos  4.00  2.00  mir    vbcn   src1}
+    nb   {nmos  4.00  2.00  vout   vbcn   src2}
+    dn   {nmos  4.00  2.00  vss    vss    vss}
+    ma   {nmos  1.00  3.00  src1   mir    vss}
+    mb   {nmos  1.00  3.00  src2   mir    vss}
+    dm   {nmos  1.00  3.00  vss    vss    vss}
+    cl1  {nmos  3.00  0.30  en     vbp    fold1}
+    cl2  {nmos  3.00  0.30  en     vbp    fold2}
+    kt   {nmos  0.15  0.13  tail   enb    vss}
+    kf1  {nmos  0.15  0.13  fold1  enb    vss}
+    kf2  {nmos  0.15  0.13  fold2  enb    vss}
+    km   {nmos  0.15  0.13  mir    enb    vss}
+    ks1  {nmos  0.15  0.13  src1   enb    vss}
+    ks2  {nmos  0.15  0.13  src2   enb    vss}
+    sn1  {nmos  0.50  0.13  vbnf   fast   gtf}
+    sn2  {nmos  0.50  0.13  gtf    fastb  vss}
+    f1   {pmos  2.00  1.00  fold1  vbp    vdda}
+    f2   {pmos  2.00  1.00  fold2  vbp    vdda}
+    ff1  {pmos  2.00  1.00  fold1  gpf    vdda}
+    ff2  {pmos  2.00  1.00  fold2  gpf    vdda}
+    df   {pmos  2.00  1.00  vdda   vdda   vdda}
+    ca   {pmos  4.00  2.00  mir    vbcp   fold1}
+    cb   {pmos  4.00  2.00  vout   vbcp   fold2}
+    dc   {pmos  4.00  2.00  vdda   vdda   vdda}
+    sp1  {pmos  0.50  0.13  vbpf   fastb  gpf}
+    sp2  {pmos  0.50  0.13  gpf    fast   vdda}
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+# Rows from the bottom. Each matched group is in common centroid with a
+# dummy at each end: the pair interdigitated (ABAB BABA), the tail and the
+# mirrors mirror-symmetric (ABBA). A group that spans rows has the same
+# count in each of them. The folding rows hold 9 fingers of each fast-leg
+# source, an odd count, so each row has a centre dummy and puts one source
+# at -3, 1 and 2 slots from it and the other at -2, -1 and 3, which sum to
+# zero. The off-switches sn2 and sp2 sit at the right ends of their rows,
+# where a new size moves nothing else.
+set sources_a {df f1 f2 f2 f1 f2 f1 ff1 ff2 ff2 df ff1 ff1 ff2 f1 f2 f1 f2 f2 f1 df}
+set sources_b {df f1 f2 f2 f1 f2 f1 ff2 ff1 ff1 df ff2 ff2 ff1 f1 f2 f1 f2 f2 f1 df}
+set tail      {dt t t tf t t t tf t t tf t t t tf t t dt}
+
+# row  kind  slots
+set rows [list \
+    cascode_n  n  {kf1 cl1 dn na nb nb na dn cl2 kf2} \
+    mirror     n  {sn1 kt ks1 dm ma mb mb ma dm ks2 km sn2} \
+    tail1      n  $tail \
+    tail2      n  $tail \
+    tail3      n  $tail \
+    pair       n  {da a b a b a b a b b a b a b a b a da} \
+    cascode_p  p  {sp1 dc ca cb cb ca dc sp2} \
+    sources1   p  $sources_a \
+    sources2   p  $sources_b \
+    sources3   p  $sources_a \
+]
+
+set pitch_track 0.60
+set gap_device  0.24
+
+# Half the width of a finger: contact, its stub and the metal2 pad. The
+# generator moves the contacts of a finger narrower than its contact pad
+# 0.03 um further out.
+proc half_extent {slot} {
+    global role
+    lassign $role($slot) model w l
+    return [expr {$l / 2.0 + ($w < 0.30 ? 0.37 : 0.34)}]
+}
+
+proc is_dummy {slot} {
+    global role
+    lassign $role($slot) model w l drain gate source
+    return [expr {$drain eq $gate && $gate eq $source}]
+}
+
+proc supply {kind} {
+    return [expr {$kind eq "n" ? "vss" : "vdda"}]
+}
+
+proc add_unique {list_name item} {
+    upvar $list_name items
+    if {$item ni $items} {
+        lappend items $item
+    }
+}
+
+# Horizontal extent of each row, packed by finger size
+set row_names {}
+foreach {row kind slots} $rows {
+    lappend row_names $row
+    set span [expr {$gap_device * ([llength $slots] - 1)}]
+    foreach slot $slots {
+        set span [expr {$span + 2 * [half_extent $slot]}]
+    }
+    set row_span($row) $span
+}
+set widest_row [tcl::mathfunc::max {*}[lmap row $row_names {set row_span($row)}]]
+
+# The supply column and its tie joins take the left margin
+set column_x 0.60
+set axis [expr {$column_x + 0.80 + $widest_row / 2.0}]
+
+# Tracks of each row: source and drain nets below it, gate nets above it.
+# Gate tracks sit over the gate contacts only for the first net, and only
+# where every finger on it is long, because a via pad on a short gate comes
+# within 0.16 um of the drain metal. The other gate nets rise on stubs.
+foreach {row kind slots} $rows {
+    set channel {}
+    set gates {}
+    foreach slot $slots {
+        if {[is_dummy $slot]} {
+            continue
+        }
+        lassign $role($slot) model w l drain gate source
+        add_unique channel $drain
+        add_unique channel $source
+        add_unique gates $gate
+    }
+    set long {}
+    set short {}
+    foreach net $gates {
+        set all_long 1
+        foreach slot $slots {
+            lassign $role($slot) model w l drain gate source
+            if {$gate eq $net && $l < 0.42} {
+                set all_long 0
+            }
+        }
+        if {$all_long} {lappend long $net} else {lappend short $net}
+    }
+    set row_channel($row) $channel
+    set row_gates($row) [concat $long $short]
+    set row_direct($row) [expr {[llength $long] > 0}]
+}
+
+# Vertical budget, row by row from the bottom. The tie strip of a row lies
+# just under its fingers. The project's LU.b measurement pins the farthest
+# point of every N+ area, and it cannot do so on a line equally far from two
+# ties, so each NMOS row is kept nearer its own strip than the next one up.
+set y 0.30
+set lu_floor 0.0
+foreach {row kind slots} $rows {
+    set row_kind($row) $kind
+    set count [llength $row_channel($row)]
+    set tie [expr {$y + ($count - 1) * $pitch_track + 0.60}]
+    if {$kind eq "n" && $tie < $lu_floor} {
+        set y [expr {$y + $lu_floor - $tie}]
+        set tie $lu_floor
+    }
+    set k 0
+    foreach net $row_channel($row) {
+        set track($row,$net) [expr {$y + $k * $pitch_track}]
+        incr k
+    }
+    set tie_y($row) $tie
+    set widest 0.0
+    foreach slot $slots {
+        set widest [expr {max($widest, [lindex $role($slot) 1])}]
+    }
+    set bottom [expr {$tie + 0.50}]
+    set gate_y($row) [expr {$bottom + $widest + 0.22}]
+    if {$kind eq "n"} {
+        set lu_floor [expr {2 * ($bottom + $widest) - $tie + 0.30}]
+    }
+    set k [expr {$row_direct($row) ? 0 : 1}]
+    foreach net $row_gates($row) {
+        set track($row,$net,gate) [expr {$gate_y($row) + $k * $pitch_track}]
+        incr k
+    }
+    set y [expr {$gate_y($row) + $k * $pitch_track}]
+}
+set top_edge [expr {$y - $pitch_track + 0.60}]
+
+# ---------------------------------------------------------------------------
+# Device placement
+# ---------------------------------------------------------------------------
+# One finger per generator call, gate contact on top and no vias, so that
+# every terminal is reached by stubs drawn here.
+set mos_options {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+
+proc place_mos {name slot x gate_y} {
+    global role mos_options device
+    lassign $role($slot) model w l
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$model $name w $w l $l {*}$mos_options
+    load refbuf_ota
+    lassign [label_at $name/G] gx gy
+    move_cell $name [expr {$x - $gx}] [expr {$gate_y - $gy}]
+    foreach terminal {D G S} {
+        set device($name,$terminal) [label_at $name/$terminal]
+    }
+}
+
+set fingers {}
+foreach {row kind slots} $rows {
+    set x [grid [expr {$axis - $row_span($row) / 2.0}]]
+    set index 0
+    foreach slot $slots {
+        set x [expr {$x + [half_extent $slot]}]
+        set name x${row}_$index
+        place_mos $name $slot $x $gate_y($row)
+        lappend fingers $row $name $slot
+        set x [expr {$x + [half_extent $slot] + $gap_device}]
+        incr index
+    }
+    set row_right($row) [expr {$x - $gap_device}]
+}
+
+# ---------------------------------------------------------------------------
+# Finger wiring
+# ---------------------------------------------------------------------------
+# Sources and drains drop on metal1 stubs across the tie strip to their
+# channel track. Supply stubs take a contact on the strip as they cross it.
+# Gates rise to their gate track. Horizontal wires are metal2 and vertical
+# ones metal1, so that wires of different nets cross without touching.
+proc reach_add {key x} {
+    global reach
+    lappend reach($key) $x
+}
+
+proc tie_contact {row x} {
+    global tie_y row_kind contacts
+    lappend contacts($row) $x
+    set contact [expr {$row_kind($row) eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
+    set y $tie_y($row)
+    rect $contact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+proc drop {row name terminal net} {
+    global device track row_kind crossings
+    lassign $device($name,$terminal) x y
+    lappend crossings($row) $x
+    wire1 $x $y $track($row,$net)
+    via $x $track($row,$net)
+    reach_add $row,$net $x
+    if {$net eq [supply $row_kind($row)]} {
+        tie_contact $row $x
+    }
+}
+
+proc rise {row name net} {
+    global device track
+    lassign $device($name,G) x y
+    set target $track($row,$net,gate)
+    if {$target > $y} {
+        wire1 $x $y $target
+    }
+    via $x $target
+    reach_add $row,$net,gate $x
+}
+
+# A dummy carries no current, so its stubs end on the tie strip, and its
+# gate is bridged to its source stub.
+proc tie_dummy {row name} {
+    global device tie_y crossings
+    lassign $device($name,G) gx gy
+    foreach terminal {D S} {
+        lassign $device($name,$terminal) x y
+        lappend crossings($row) $x
+        wire1 $x [expr {$tie_y($row) - 0.15}] $y
+        tie_contact $row $x
+    }
+    lassign $device($name,S) sx sy
+    wire1 $sx $sy [expr {$gy + 0.08}]
+    rect metal1 $gx [expr {$gy - 0.08}] $sx [expr {$gy + 0.08}]
+}
+
+foreach {row name slot} $fingers {
+    if {[is_dummy $slot]} {
+        tie_dummy $row $name
+        continue
+    }
+    lassign $role($slot) model w l drain gate source
+    drop $row $name D $drain
+    drop $row $name S $source
+    rise $row $name $gate
+}
+
+# ---------------------------------------------------------------------------
+# Lanes
+# ---------------------------------------------------------------------------
+# A net with tracks in more than one row is joined by a metal1 lane right
+# of the rows. Lanes whose spans do not overlap share a position.
+set lane_first [expr {$axis + $widest_row / 2.0 + 0.80}]
+
+foreach key [array names track] {
+    set net [lindex [split $key ,] 1]
+    lappend net_tracks($net) $key
+}
+
+set spans {}
+foreach net [lsort [array names net_tracks]] {
+    if {$net in {vss vdda} || [llength $net_tracks($net)] < 2} {
+        continue
+    }
+    set ys [lsort -real [lmap key $net_tracks($net) {set track($key)}]]
+    set span_low($net)  [lindex $ys 0]
+    set span_high($net) [lindex $ys end]
+    lappend spans [list $span_low($net) $net]
+}
+
+# lane_top holds the top of the highest lane in each lane position
+set lane_top {}
+foreach item [lsort -real -index 0 $spans] {
+    set net [lindex $item 1]
+    set slot 0
+    while {$slot < [llength $lane_top] && [lindex $lane_top $slot] + 1.00 > $span_low($net)} {
+        incr slot
+    }
+    if {$slot == [llength $lane_top]} {
+        lappend lane_top $span_high($net)
+    } else {
+        lset lane_top $slot $span_high($net)
+    }
+    set lane_x($net) [expr {$lane_first + $slot * $pitch_track}]
+    wire1 $lane_x($net) $span_low($net) $span_high($net)
+    foreach key $net_tracks($net) {
+        via $lane_x($net) $track($key)
+        reach_add $key $lane_x($net)
+    }
+}
+set right_edge [expr {$lane_first + ([llength $lane_top] - 1) * $pitch_track + 0.60}]
+
+# ---------------------------------------------------------------------------
+# Tracks
+# ---------------------------------------------------------------------------
+# A net on one track only is a port, and its track runs to the right edge
+proc track_paint {key} {
+    global track reach
+    set xs [lsort -real $reach($key)]
+    rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$track($key) - 0.15}] \
+        [expr {[lindex $xs end] + 0.15}] [expr {$track($key) + 0.15}]
+}
+
+foreach net [array names net_tracks] {
+    if {$net in {vss vdda}} {
+        foreach key $net_tracks($net) {
+            via $column_x $track($key)
+            reach_add $key $column_x
+        }
+    } elseif {[llength $net_tracks($net)] == 1} {
+        reach_add [lindex $net_tracks($net) 0] [expr {$right_edge - 0.15}]
+    }
+}
+foreach key [array names reach] {
+    track_paint $key
+}
+
+# ---------------------------------------------------------------------------
+# Ties, wells and supply columns
+# ---------------------------------------------------------------------------
+# Each strip is contacted where the supply column crosses its left end and
+# under every supply stub. The column also takes the supply tracks.
+foreach {row kind slots} $rows {
+    set y $tie_y($row)
+    set diffusion [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
+    rect $diffusion [expr {$column_x - 0.15}] [expr {$y - 0.15}] $row_right($row) [expr {$y + 0.15}]
+    tie_contact $row $column_x
+    lappend column_ys($kind) $y
+}
+# More contacts fill the gaps between stubs, because the kit allows at most
+# 6 um of tie beyond a contact (LU.d). Each sits on a metal1 patch of the
+# minimum area.
+foreach {row kind slots} $rows {
+    set y $tie_y($row)
+    for {set x [expr {$column_x + 0.50}]} {$x < $row_right($row) - 0.15} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach other $crossings($row) {
+            if {abs($other - $x) < 0.44} {
+                set clear 0
+            }
+        }
+        foreach other $contacts($row) {
+            if {abs($other - $x) < 2.00} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            tie_contact $row $x
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        }
+    }
+}
+
+foreach key $net_tracks(vss) {
+    lappend column_ys(n) $track($key)
+}
+foreach key $net_tracks(vdda) {
+    lappend column_ys(p) $track($key)
+}
+
+foreach kind {n p} {
+    set ys [lsort -real $column_ys($kind)]
+    set column_low($kind) [expr {[lindex $ys 0] - 0.15}]
+    set column_high($kind) [expr {[lindex $ys end] + 0.15}]
+    rect metal1 [expr {$column_x - 0.15}] $column_low($kind) \
+        [expr {$column_x + 0.15}] $column_high($kind)
+}
+
+set well_right $column_x
+set well_low $top_edge
+foreach {row kind slots} $rows {
+    if {$kind eq "p"} {
+        set well_right [expr {max($well_right, $row_right($row))}]
+        set well_low [expr {min($well_low, $tie_y($row))}]
+    }
+}
+rect nwell [expr {$column_x - 0.15 - 0.31}] [expr {$well_low - 0.15 - 0.31}] \
+    [expr {$well_right + 0.31}] $top_edge
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+port_label vss metal1 [expr {$column_x - 0.15}] $column_low(n) \
+    [expr {$column_x + 0.15}] [expr {$column_low(n) + 0.60}]
+port_label vdda metal1 [expr {$column_x - 0.15}] [expr {$column_high(p) - 0.60}] \
+    [expr {$column_x + 0.15}] $column_high(p)
+
+foreach net {en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf fast fastb} {
+    if {![info exists net_tracks($net)]} {
+        error "port $net has no track"
+    }
+    if {[info exists lane_x($net)]} {
+        set x $lane_x($net)
+        port_label $net metal1 [expr {$x - 0.13}] [expr {$span_high($net) - 0.60}] \
+            [expr {$x + 0.13}] $span_high($net)
+    } else {
+        set y $track([lindex $net_tracks($net) 0])
+        port_label $net metal2 [expr {$right_edge - 0.60}] [expr {$y - 0.15}] \
+            $right_edge [expr {$y + 0.15}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+select top cell
+puts "refbuf_ota: [select bbox] um"
+
+drc on
+drc check
+drc catchup
+drc count total
+
+file mkdir build/layout
+file delete build/layout/refbuf_ota.gds
+gds write build/layout/refbuf_ota.gds
