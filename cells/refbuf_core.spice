@@ -16,16 +16,13 @@ Xota   vdda vss en enb vmid vfb vout vbn vbcn vbp vbcp vbnf vbpf fast fastb
 +      refbuf_ota
 
 * estimated wire loads
+* The bias lines run between refbuf_cbias and refbuf_ota, which are drawn
+* and abut, so their wiring comes from the extracted netlists. The nets
+* below also reach blocks that are not drawn yet.
 Cw_vmid   vmid    vss  15f
 Cw_vout   vout    vss  60f
 Cw_vfb    vfb     vss  20f
 Cw_iref   iref    vss  10f
-Cw_vbn    vbn     vss  20f
-Cw_vbcn   vbcn    vss  20f
-Cw_vbp    vbp     vss  20f
-Cw_vbcp   vbcp    vss  20f
-Cw_vbnf   vbnf    vss  15f
-Cw_vbpf   vbpf    vss  15f
 Cw_en     en      vss  25f
 Cw_enb    enb     vss  25f
 Cw_fast   fast    vss  15f
