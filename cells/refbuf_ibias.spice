@@ -17,17 +17,20 @@ XM1    n1    vr    vss   vss   sg13_lv_nmos w=0.4u l=10u
 XM2    d2    ng    vr    vss   sg13_lv_nmos w=10u  l=1u
 
 * XM2 leaks about 60 nA at fast_hot with its gate at vss, so its drain is
-* cut from pg in power-down and parked at vss. XPS drops under 20 mV when on.
-XPS    d2    enb   pg    vdda  sg13_lv_pmos w=2u    l=0.5u
+* cut from pg in power-down and parked at vss. XPS drops under 5 mV when on.
+XPS    d2    enb   pg    vdda  sg13_lv_pmos w=8u    l=0.5u ng=2
 XND2   d2    enb   vss   vss   sg13_lv_nmos w=0.15u l=0.5u
 
 * 2 x 153 um of 0.5 um rhigh, about 1 MOhm
 XR1a   vr    rm    vss   rhigh w=0.5u l=153u
 XR1b   rm    vss   vss   rhigh w=0.5u l=153u
 
-* PMOS mirror in weak inversion, so pg stays high enough for XM2 at 1.08 V
-XP1    n1    pg    vdda  vdda  sg13_lv_pmos w=10u  l=4u
-XP2    pg    pg    vdda  vdda  sg13_lv_pmos w=10u  l=4u
+* PMOS mirror deep in weak inversion, so pg stays high enough for XM2 at
+* 1.08 V. With W/L of 2.5 the follower was left 6 mV of drain at ss, 85 C
+* and bcs, where the reference VGS reaches 0.62 V, and the local loop lost
+* its gain.
+XP1    n1    pg    vdda  vdda  sg13_lv_pmos w=40u  l=4u ng=4
+XP2    pg    pg    vdda  vdda  sg13_lv_pmos w=40u  l=4u ng=4
 
 * local loop dominant pole, about 1 pF of gate
 XMC    vss   n1    vss   vss   sg13_lv_nmos w=8u   l=8u
@@ -36,7 +39,7 @@ XMC    vss   n1    vss   vss   sg13_lv_nmos w=8u   l=8u
 * Output
 * ---------------------------------------------------------------------------
 * unit copy into the cbias diode
-XP3    iref  pg    vdda  vdda  sg13_lv_pmos w=10u  l=4u
+XP3    iref  pg    vdda  vdda  sg13_lv_pmos w=40u  l=4u ng=4
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -51,7 +54,7 @@ XPI    n1    st    sd    vdda  sg13_lv_pmos w=1u   l=0.5u
 * and 1.32 V the stack still passes about 80 nA into n1, so both devices
 * are narrow, and XND is long. XNT is short because its gate sits at vdda
 * in power-down, where gate tunnelling is about 4 nA/um2 at fast_hot.
-XPT    st    pg    vdda  vdda  sg13_lv_pmos w=4u    l=4u
+XPT    st    pg    vdda  vdda  sg13_lv_pmos w=16u  l=4u ng=2
 XNT    st    pg    x     vss   sg13_lv_nmos w=0.15u l=1u
 XND    x     x     n1    vss   sg13_lv_nmos w=0.15u l=10u
 
@@ -67,7 +70,7 @@ XND1   n1    enb   vss   vss   sg13_lv_nmos w=0.15u l=0.5u
 * XMF compares vr, which is I*R, with its own VGS at the 0.3 I that XP4
 * sources. The trip then follows VGS/R like the final current, near 0.57
 * of it at 85 C and 0.8 at 0 C.
-XP4    fd    pg    vdda  vdda  sg13_lv_pmos w=3u   l=4u
+XP4    fd    pg    vdda  vdda  sg13_lv_pmos w=12u  l=4u ng=2
 XMF    fd    vr    vss   vss   sg13_lv_nmos w=0.3u l=10u
 
 * fd high in power-down and at zero current, where XP4 is off too

@@ -82,7 +82,8 @@ close $channel
 # signoff prints one line of figures per run and one line per row. A run
 # that printed nothing for a corner is listed as such in the table.
 set out [file join $folder [join $benches _]]
-set command [list signoff sim $config {*}$benches --corner [join $corners ,] -j $jobs --out $out]
+# Mismatch rows stay at their own corner, so samples are left out here.
+set command [list signoff sim $config {*}$benches --corner [join $corners ,] --samples 0 -j $jobs --out $out]
 puts "crossings: [join $command]"
 set status [catch {exec {*}$command 2>@1} output]
 set log [file join $folder [join $benches _].log]
@@ -99,7 +100,7 @@ foreach line [split $output "\n"] {
                 dict set figures $corner [string trim "$bench $settings"] $name $value
             }
         }
-    } elseif {[regexp {^row (\w+), (met|missed|not run)[^:]*: (.*)$} $line -> row verdict detail]} {
+    } elseif {[regexp {^row (\w+), ([^:]*): (.*)$} $line -> row verdict detail]} {
         lappend rows [list $row $verdict $detail]
     }
 }
@@ -131,7 +132,7 @@ foreach line $lines {
 append report "\n"
 foreach row $rows {
     lassign $row name verdict detail
-    if {$verdict ne "met"} {
+    if {![string match "met *" $verdict]} {
         append report "row $name $verdict: $detail\n"
     }
 }
