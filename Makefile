@@ -3,11 +3,14 @@
 # ---------------------------------------------------------------------------
 SIGNOFF ?= signoff
 YOSYS   ?= yosys
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/refbuf_*.tcl))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist wake test unit signoff clean
+.PHONY: all netlist wake layout rules crossings test unit signoff clean
 
 all: netlist wake
 
@@ -21,6 +24,35 @@ build/syn/refbuf_seq.spice: rtl/refbuf_seq.sv syn/refbuf_seq.tcl
 	$(YOSYS) -q -c syn/refbuf_seq.tcl
 
 # ---------------------------------------------------------------------------
+# Drawn blocks and the project's own rule measurement
+# ---------------------------------------------------------------------------
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.py)
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
+rules: $(LAYOUTS)
+	@test -n "$(LAYOUTS)" || { echo "rules: no drawn block" >&2; exit 1; }
+	@status=0; for gds in $(LAYOUTS); do \
+	    tclsh scripts/layout_rules.tcl $$gds || status=1; \
+	done; exit $$status
+
+# ---------------------------------------------------------------------------
+# Crossings, outside CI
+# ---------------------------------------------------------------------------
+# Every short bench at the 40 crossings, then the wake deck at the
+# crossings where they showed the worst figures.
+WAKE_CROSSINGS := ss_0c_1v08_wcs,ss_0c_1v32_bcs,sf_0c_1v08_wcs,fs_85c_1v08_wcs,sf_85c_1v08_bcs,ff_85c_1v32_bcs,fs_0c_1v32_bcs,tt_85c_1v08_wcs
+
+crossings: netlist
+	tclsh scripts/crossings.tcl -table build/crossings/short.txt \
+	    loop psrr pd startup bias_loop biasok
+	tclsh scripts/crossings.tcl -table build/crossings/wake.txt \
+	    -corners $(WAKE_CROSSINGS) wake
+
+# ---------------------------------------------------------------------------
 # Typical wake-up run
 # ---------------------------------------------------------------------------
 wake: netlist
@@ -29,12 +61,13 @@ wake: netlist
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: netlist unit signoff
+test: netlist unit rules signoff
 
 unit: netlist
 	tclsh tests/run.tcl
+	tclsh tests/run_rules.tcl
 
-signoff: netlist
+signoff: netlist $(LAYOUTS)
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

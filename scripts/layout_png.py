@@ -1,0 +1,26 @@
+# ---------------------------------------------------------------------------
+# layout_png.py  render a drawn block's GDS to a small PNG
+# ---------------------------------------------------------------------------
+# $PYTHON_EXE scripts/layout_png.py build/layout/NAME.gds doc/plots/NAME.png
+import os
+import sys
+
+import klayout.lay as lay
+
+if len(sys.argv) != 3:
+    sys.exit("usage: layout_png.py GDS PNG")
+gds, png = sys.argv[1:]
+if not os.path.isfile(gds):
+    sys.exit(f"layout_png: no {gds}")
+
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 900, 420)
+print(f"layout_png: {png}")
