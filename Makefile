@@ -46,11 +46,11 @@ rules: $(LAYOUTS)
 # crossings where they showed the worst figures.
 WAKE_CROSSINGS := ss_0c_1v08_wcs,ss_0c_1v32_bcs,sf_0c_1v08_wcs,fs_85c_1v08_wcs,sf_85c_1v08_bcs,ff_85c_1v32_bcs,fs_0c_1v32_bcs,tt_85c_1v08_wcs
 
-crossings: netlist
+crossings: netlist $(LAYOUTS)
 	tclsh scripts/crossings.tcl -table build/crossings/short.txt \
-	    loop psrr pd startup bias_loop biasok
+	    -rst doc/crossings_short.rst loop psrr pd startup bias_loop biasok
 	tclsh scripts/crossings.tcl -table build/crossings/wake.txt \
-	    -corners $(WAKE_CROSSINGS) wake
+	    -rst doc/crossings_wake.rst -corners $(WAKE_CROSSINGS) wake
 
 # ---------------------------------------------------------------------------
 # Typical wake-up run

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # crossings.tcl  benches at the crossings of the supply and temperature ranges
 # ---------------------------------------------------------------------------
-# tclsh scripts/crossings.tcl ?-jobs N? ?-corners a,b? ?-table FILE? BENCH ...
+# tclsh scripts/crossings.tcl ?-jobs N? ?-corners a,b? ?-table FILE? ?-rst FILE?
+#                             ?-reuse? BENCH ...
 #
 # Every MOS corner is crossed with 0 and 85 C, VDDA at 1.08 and 1.32 V, and
 # rhigh and MIM at bcs and wcs. VDDD sits at the other end of its range from
@@ -14,6 +15,8 @@ cd $root
 set jobs    8
 set only    {}
 set table   ""
+set rst     ""
+set reuse   0
 set benches {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
@@ -21,6 +24,8 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         -jobs    { set jobs  [lindex $argv [incr index]] }
         -corners { set only  [split [lindex $argv [incr index]] ,] }
         -table   { set table [lindex $argv [incr index]] }
+        -rst     { set rst   [lindex $argv [incr index]] }
+        -reuse   { set reuse 1 }
         default  { lappend benches $word }
     }
 }
@@ -84,12 +89,24 @@ close $channel
 set out [file join $folder [join $benches _]]
 # Mismatch rows stay at their own corner, so samples are left out here.
 set command [list signoff sim $config {*}$benches --corner [join $corners ,] --samples 0 -j $jobs --out $out]
-puts "crossings: [join $command]"
-set status [catch {exec {*}$command 2>@1} output]
 set log [file join $folder [join $benches _].log]
-set channel [open $log w]
-puts $channel $output
-close $channel
+if {$reuse} {
+    # -reuse reads the log of the last run of the same benches
+    if {![file readable $log]} {
+        puts stderr "crossings: no log $log to reuse"
+        exit 2
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    set status "not rerun"
+} else {
+    puts "crossings: [join $command]"
+    set status [catch {exec {*}$command 2>@1} output]
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
+}
 
 set figures [dict create]
 set rows    {}
@@ -141,5 +158,89 @@ puts $report
 if {$table ne ""} {
     set channel [open $table w]
     puts -nonewline $channel $report
+    close $channel
+}
+
+# ---------------------------------------------------------------------------
+# Summary for the datasheet
+# ---------------------------------------------------------------------------
+# One line per corner. Each column is the smallest or largest value of one
+# figure over the runs of a bench whose settings match the pattern, so a
+# figure that no run printed shows as a dash.
+#        heading          bench      settings           figure            pick
+set columns {
+    {"gain dB"            loop       ""                 gain_db           min}
+    {"UGB kHz"            loop       "cload=20p fast=0" ugb_khz           min}
+    {"PM deg"             loop       "*"                pm_deg            min}
+    {"PSRR dB"            psrr       ""                 rejection_db      min}
+    {"PD nA"              pd         ""                 idda_na           max}
+    {"start gnd us"       startup    ""                 gnd_us            max}
+    {"start vdd us"       startup    ""                 vdd_us            max}
+    {"start park us"      startup    ""                 parked_us         max}
+    {"bias PM deg"        bias_loop  ""                 pm_deg            min}
+    {"ok rise"            biasok     ""                 trip_rise_ratio   min}
+    {"ok fall"            biasok     ""                 trip_fall_ratio   min}
+    {"settle us"          wake       "*"                settle_us         max}
+    {"ready us"           wake       "*"                ready_us          max}
+    {"margin us"          wake       "*"                ready_margin_us   min}
+    {"error mV"           wake       "*"                error_mv          max}
+    {"overshoot %"        wake       "*"                overshoot_pct     max}
+}
+
+proc pick_value {figures corner bench pattern figure pick} {
+    if {![dict exists $figures $corner]} {
+        return ""
+    }
+    set found {}
+    dict for {run values} [dict get $figures $corner] {
+        set settings [string trim [string range $run [string length $bench] end]]
+        if {[lindex $run 0] ne $bench} continue
+        if {$pattern eq "" ? $settings ne "" : ![string match $pattern $settings]} continue
+        if {[dict exists $values $figure]} {
+            lappend found [dict get $values $figure]
+        }
+    }
+    if {![llength $found]} {
+        return ""
+    }
+    return [format %.4g [tcl::mathfunc::$pick {*}$found]]
+}
+
+if {$rst ne ""} {
+    set used {}
+    foreach column $columns {
+        if {[lindex $column 1] in $benches} {
+            lappend used $column
+        }
+    }
+
+    # an RST simple table, one row per corner
+    set rows [list [list corner {*}[lmap column $used {lindex $column 0}]]]
+    foreach corner $corners {
+        set row [list $corner]
+        foreach column $used {
+            lassign $column heading bench pattern figure pick
+            set value [pick_value $figures $corner $bench $pattern $figure $pick]
+            lappend row [expr {$value eq "" ? "--" : $value}]
+        }
+        lappend rows $row
+    }
+    set widths {}
+    foreach index [lsearch -all [lindex $rows 0] *] {
+        lappend widths [tcl::mathfunc::max {*}[lmap row $rows {string length [lindex $row $index]}]]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set stamp [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set text ".. Written by scripts/crossings.tcl (make crossings) on $stamp from\n"
+    append text ".. [file tail $log]. Do not edit by hand.\n\n$rule\n"
+    foreach row $rows number [lsearch -all $rows *] {
+        append text [string trimright [join [lmap cell $row width $widths {format "%-${width}s" $cell}] "  "]] "\n"
+        if {$number == 0} {
+            append text "$rule\n"
+        }
+    }
+    append text "$rule\n"
+    set channel [open $rst w]
+    puts -nonewline $channel $text
     close $channel
 }
