@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/refbuf_*
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist wake layout rules crossings test unit signoff clean
+.PHONY: all netlist wake layout rules crossings figures test unit signoff clean
 
 all: netlist wake
 
@@ -71,6 +71,18 @@ signoff: netlist $(LAYOUTS)
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ---------------------------------------------------------------------------
+# Datasheet tables and plots from the last sign-off run
+# ---------------------------------------------------------------------------
+RUN ?= signoff run of make test on $(shell date -u +%Y-%m-%d)
+
+figures: $(LAYOUTS)
+	tclsh scripts/datasheet_figures.tcl signoff/refbuf.toml \
+	    build/signoff/refbuf/spec/values.csv doc/figures.rst "$(RUN)"
+	for gds in $(LAYOUTS); do \
+	    $(PYTHON_EXE) scripts/layout_png.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -2,6 +2,7 @@
 # layout_png.py  render a drawn block's GDS to a small PNG
 # ---------------------------------------------------------------------------
 # $PYTHON_EXE scripts/layout_png.py build/layout/NAME.gds doc/plots/NAME.png
+# The PNG files in doc/plots/ named after a drawn block are written by it.
 import os
 import sys
 
@@ -22,5 +23,9 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(png, 900, 420)
+view.set_config("text-visible", "false")
+# longer side 700 pixels, shorter side after the cell's own aspect
+box = view.cellview(0).layout().top_cell().dbbox()
+scale = 700.0 / max(box.width(), box.height())
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
 print(f"layout_png: {png}")
