@@ -7,13 +7,26 @@ refbuf macro wake-up with the sequencer cells
 .include $ROOT/cells/refbuf.spice
 
 * SPARSE stopped with a time step too small at logic edges in about one
-* run in three, at every corner. KLU, smoothed logic inputs and wire loads
-* inside the cells ran every such case through.
-.options klu
+* run in three, at every corner, so the deck selects KLU.
+*
+* chgtol is lowered from its default of 10 fC, which is more charge than any
+* node of the kit cells holds, so the step control also watches the logic.
+* Without it, steps of 0.7 ns were tried across clock edges and 10 ns into
+* the rise of bias_ok. ngspice starts each retry from the failed attempt, and
+* from there Newton either never converged again (time step too small at
+* the slow and skewed corners) or put the bias_meta master latch on its
+* metastable point, where Gear held it until bias_ok rose (one cycle early).
+.options klu chgtol=1e-15
 
 .param wake_cycles = 8
 .param cload       = 20p
-.param t_en        = 2.3u
+
+* EN rises 20 ns after a rising CLK edge, so the synchroniser loses almost
+* a whole cycle. READY is due about 10 us after EN, or WAKE_CYCLES + 4 us
+* when the count is later, and the run goes on for 12 us more to hold the
+* 6 us window of the enabled current with margin.
+.param t_en        = 2.52u
+.param t_stop      = {t_en + 12u + max(10, wake_cycles + 5) * 1u}
 
 * ---------------------------------------------------------------------------
 * Supplies and load
@@ -78,23 +91,30 @@ Xdut   vdda vddd 0 vout clk rst_n en w3 w2 w1 w0 ready refbuf
 
 * level probes for the control block
 Vpten  p_ten  0  {t_en}
+Vpwc   p_wc   0  {wake_cycles}
+
+.tran 5n {t_stop} 0 10n
 
 .control
 set num_threads=1
-save v(vout) v(vdda) v(vddd) v(ready) i(Vdda) v(p_ten)
-tran 5n 34u 0 10n
+save v(vout) v(vdda) v(vddd) v(ready) i(Vdda) v(p_ten) v(p_wc)
++ v(clk) v(rst_n) v(en) v(xdut.bias_ok) v(xdut.en_a) v(xdut.fast_a)
+run
 
 * ---------------------------------------------------------------------------
 * Waveform for scripts/wake_post.tcl
 * ---------------------------------------------------------------------------
-let ten  = v(p_ten)[0]
+let ten    = v(p_ten)[0]
 let supply = v(vddd)[0]
-echo "t_en $&ten"          > wake.par
-echo "vddd $&supply"      >> wake.par
-echo "settle_band 0.001"  >> wake.par
+let cycles = v(p_wc)[0]
+echo "t_en $&ten"             > wake.par
+echo "vddd $&supply"         >> wake.par
+echo "settle_band 0.001"     >> wake.par
+echo "wake_cycles $&cycles"  >> wake.par
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wake.dat v(vout) v(ready) v(vdda) i(Vdda)
+wrdata wake.dat v(vout) v(ready) v(vdda) i(Vdda) v(clk) v(rst_n) v(en)
++ v(xdut.bias_ok) v(xdut.en_a) v(xdut.fast_a)
 .endc
 .end

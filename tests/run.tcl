@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts edges.tcl]
 
 set passed 0
 set failed 0
@@ -97,6 +98,32 @@ must_fail average_outside {measure::average {0 1 2} {0 1 2} 1 3}
 must_fail average_empty {measure::average {0 1 2} {0 1 2} 1 1}
 
 # ---------------------------------------------------------------------------
+# crossings, peak and excursion
+# ---------------------------------------------------------------------------
+set found [measure::crossings {0 1 2 3 4} {0 1 0 1 1} 0.5]
+check crossings_count [expr {[llength $found] == 3}]
+check crossings_first [expr {[near [lindex $found 0 0] 0.5 1e-12] && [lindex $found 0 1] == 1}]
+check crossings_fall [expr {[near [lindex $found 1 0] 1.5 1e-12] && [lindex $found 1 1] == 0}]
+check crossings_on_level [expr {[llength [measure::crossings {0 1 2} {0 0.5 0.5} 0.5]] == 1}]
+check crossings_none [expr {[llength [measure::crossings {0 1 2} {0 0.2 0.4} 0.5]] == 0}]
+
+check peak_late [near [measure::peak {0 1 2 3} {0.9 0.63 0.66 0.6} 1] 0.66 1e-12]
+check peak_early [near [measure::peak {0 1 2 3} {0.9 0.66 0.63 0.6} 1] 0.66 1e-12]
+must_fail peak_after_end {measure::peak {0 1 2} {0 1 2} 3}
+check excursion_low_first [near [measure::excursion {0 1 2 3} {0.7 0.597 0.602 0.6} 0.6 1] 0.003 1e-12]
+check excursion_high_first [near [measure::excursion {0 1 2 3} {0.7 0.603 0.598 0.6} 0.6 1] 0.003 1e-12]
+check excursion_low_last [near [measure::excursion {0 1 2 3} {0.7 0.602 0.597 0.6} 0.6 1] 0.003 1e-12]
+must_fail excursion_after_end {measure::excursion {0 1 2} {0 1 2} 0 3}
+
+# ---------------------------------------------------------------------------
+# READY rises once
+# ---------------------------------------------------------------------------
+check ready_once [near [measure::ready_rise {0 1 2 3 4 5} {1.2 0 0 0 1.2 1.2} 0.6 2] 3.5 1e-12]
+must_fail ready_falls_again {measure::ready_rise {0 1 2 3 4 5} {0 0 1.2 1.2 0 0} 0.6 1}
+must_fail ready_rises_twice {measure::ready_rise {0 1 2 3 4 5} {0 1.2 0 0 1.2 1.2} 0.6 0}
+must_fail ready_never {measure::ready_rise {0 1 2 3} {0 0 0 0} 0.6 0}
+
+# ---------------------------------------------------------------------------
 # wake_figures on a written waveform
 # ---------------------------------------------------------------------------
 # vout rises from 2.5 us with tau 1 us to 0.598 V on 1.2 V, READY rises at
@@ -112,7 +139,7 @@ proc wake_waveform {path final ready_at current} {
     }
     write_file $path $text
 }
-set params_text "t_en 2.3e-6\nvddd 1.2\nsettle_band 0.001\n"
+set params_text "t_en 2.3e-6\nvddd 1.2\nsettle_band 0.001\nwake_cycles 0\n"
 write_file [file join $scratch wake.par] $params_text
 set params [measure::read_params [file join $scratch wake.par]]
 
@@ -124,6 +151,8 @@ check wake_ready [near [dict get $figures ready_us] 12.7 0.01]
 check wake_margin [near [dict get $figures ready_margin_us] [expr {12.7 - $settle_expected}] 0.02]
 check wake_error_low [near [dict get $figures error_mv] 2.0 0.01]
 check wake_current [near [dict get $figures idd_on_ua] 12.0 0.01]
+check wake_no_overshoot [near [dict get $figures overshoot_pct] 0.0 1e-6]
+check wake_no_fast_step [expr {![dict exists $figures fast_off_step_mv]}]
 
 wake_waveform [file join $scratch high.dat] 0.602 5e-6 12e-6
 set figures [measure::wake_figures [measure::read_table [file join $scratch high.dat]] $params]
@@ -148,13 +177,255 @@ must_fail params_garbled {measure::read_params [file join $cases garbled.par]}
 must_fail params_missing {measure::wake_figures [measure::read_table [file join $scratch low.dat]] [measure::read_params [file join $cases no_t_en.par]]}
 
 # ---------------------------------------------------------------------------
+# Whole wake-up waveform
+# ---------------------------------------------------------------------------
+# CLK rises at 0.5 us + k us and falls half a cycle later, RST_N rises at
+# 0.2 us, EN at t_en and bias_ok at t_bias. Outputs toggle 0.3 ns after the
+# clock edges given by their times, starting low. Every edge is a 1 ns ramp
+# on 1.2 V. VOUT is piecewise linear through the points of vout, and the
+# supply draws 12 uA.
+proc ramps_at {starts} {
+    set ramps {}
+    set high 0
+    foreach start $starts {
+        set high [expr {!$high}]
+        lappend ramps [list $start $high]
+    }
+    return $ramps
+}
+
+proc level_at {ramps time} {
+    set value 0.0
+    foreach ramp $ramps {
+        lassign $ramp start high
+        if {$time <= $start} break
+        set target [expr {$high ? 1.2 : 0.0}]
+        set from   [expr {$high ? 0.0 : 1.2}]
+        if {$time >= $start + 1e-9} {
+            set value $target
+        } else {
+            set value [expr {$from + ($target - $from) * ($time - $start) / 1e-9}]
+        }
+    }
+    return $value
+}
+
+proc piecewise {points time} {
+    lassign [lindex $points 0] previous_time previous_value
+    if {$time <= $previous_time} {
+        return $previous_value
+    }
+    foreach point [lrange $points 1 end] {
+        lassign $point next_time next_value
+        if {$time <= $next_time} {
+            return [expr {$previous_value + ($next_value - $previous_value)
+                * ($time - $previous_time) / ($next_time - $previous_time)}]
+        }
+        lassign $point previous_time previous_value
+    }
+    return $previous_value
+}
+
+proc sequence_waveform {path settings} {
+    set stop   [dict get $settings stop]
+    set t_en   [dict get $settings t_en]
+    set t_bias [dict get $settings t_bias]
+    set clock {}
+    for {set edge 0.5e-6} {$edge < $stop} {set edge [expr {$edge + 1e-6}]} {
+        lappend clock $edge [expr {$edge + 0.5e-6}]
+    }
+    set waves [dict create \
+        clk     [ramps_at $clock] \
+        rst_n   [ramps_at {0.2e-6}] \
+        en      [ramps_at [list $t_en]] \
+        bias_ok [ramps_at [list $t_bias]]]
+    foreach name {en_a fast_a ready} {
+        set starts {}
+        foreach edge [dict get $settings $name] {
+            lappend starts [expr {$edge + 0.3e-9}]
+        }
+        dict set waves $name [ramps_at $starts]
+    }
+
+    # samples on a 50 ns grid, at every ramp end and at every VOUT point
+    set times {}
+    for {set step 0} {$step * 50e-9 <= $stop} {incr step} {
+        lappend times [expr {$step * 50e-9}]
+    }
+    dict for {name ramps} $waves {
+        foreach ramp $ramps {
+            set start [lindex $ramp 0]
+            lappend times $start [expr {$start + 1e-9}]
+        }
+    }
+    foreach point [dict get $settings vout] {
+        lappend times [lindex $point 0]
+    }
+    set times [lsort -real -unique $times]
+
+    set text "time v(vout) v(ready) v(vdda) i(Vdda) v(clk) v(rst_n) v(en) v(xdut.bias_ok) v(xdut.en_a) v(xdut.fast_a)\n"
+    foreach time $times {
+        if {$time > $stop} break
+        set row [list $time [piecewise [dict get $settings vout] $time] \
+            [level_at [dict get $waves ready] $time] 1.2 -12e-6]
+        foreach name {clk rst_n en bias_ok en_a fast_a} {
+            lappend row [level_at [dict get $waves $name] $time]
+        }
+        append text [join [lmap value $row {format %.9e $value}] " "] "\n"
+    }
+    write_file $path $text
+}
+
+proc sequence_params {path wake_cycles} {
+    write_file $path "t_en 2.52e-6\nvddd 1.2\nsettle_band 0.001\nwake_cycles $wake_cycles\n"
+}
+
+# Cycles worked by hand from rtl/refbuf_seq.sv: EN at 2.52 us is sampled at
+# 3.5 us and en_a rises at 4.5 us. fast_a is high from 4.5 us for
+# WAKE_CYCLES cycles. bias_ok sampled at edge E counts six cycles from E + 2,
+# so READY rises at the later of E + 7 and 6.5 us + WAKE_CYCLES.
+proc sequence {wake_cycles args} {
+    set settings [dict create stop 25e-6 t_en 2.52e-6 t_bias 3.674e-6 \
+        en_a {4.5e-6} \
+        fast_a [expr {$wake_cycles ? [list 4.5e-6 [expr {4.5e-6 + $wake_cycles * 1e-6}]] : {}}] \
+        ready [list [expr {max(11.5e-6, 6.5e-6 + $wake_cycles * 1e-6)}]] \
+        vout {{2.52e-6 0} {6e-6 0.6} {25e-6 0.6}}]
+    foreach {name value} $args {
+        dict set settings $name $value
+    }
+    return $settings
+}
+
+proc edge_check {name wake_cycles settings} {
+    global scratch
+    set data [file join $scratch $name.dat]
+    set par  [file join $scratch $name.par]
+    sequence_waveform $data $settings
+    sequence_params $par $wake_cycles
+    edges::check [measure::read_table $data] [measure::read_params $par] $scratch
+}
+
+# ---------------------------------------------------------------------------
+# Overshoot and the step after the fast phase
+# ---------------------------------------------------------------------------
+# VOUT rises to 0.66 V at 5 us and falls back to 0.6 V at 6 us: 10 %. With
+# the fast phase ending at 12.5 us, a 30 mV bump at 8 us comes before it
+# and only the 3 mV dip and the 2 mV rise after it count.
+set scratch_par [file join $scratch figures.par]
+sequence_params $scratch_par 8
+set bumps {{2.52e-6 0} {5e-6 0.66} {6e-6 0.6} {7.9e-6 0.6} {8e-6 0.63} {8.1e-6 0.6}
+    {12.9e-6 0.6} {13e-6 0.597} {13.1e-6 0.6} {13.9e-6 0.6} {14e-6 0.602} {14.1e-6 0.6} {25e-6 0.6}}
+sequence_waveform [file join $scratch bumps.dat] [sequence 8 vout $bumps]
+set figures [measure::wake_figures [measure::read_table [file join $scratch bumps.dat]] \
+    [measure::read_params $scratch_par]]
+check overshoot_known [near [dict get $figures overshoot_pct] 10.0 0.01]
+check fast_step_dip_first [near [dict get $figures fast_off_step_mv] 3.0 0.001]
+
+set bumps {{2.52e-6 0} {4e-6 0.63} {5e-6 0.6} {6e-6 0.66} {7e-6 0.6} {12.9e-6 0.6} {13e-6 0.602}
+    {13.1e-6 0.6} {13.9e-6 0.6} {14e-6 0.597} {14.1e-6 0.6} {25e-6 0.6}}
+sequence_waveform [file join $scratch bumps.dat] [sequence 8 vout $bumps]
+set figures [measure::wake_figures [measure::read_table [file join $scratch bumps.dat]] \
+    [measure::read_params $scratch_par]]
+check overshoot_second_peak [near [dict get $figures overshoot_pct] 10.0 0.01]
+check fast_step_rise_first [near [dict get $figures fast_off_step_mv] 3.0 0.001]
+
+sequence_waveform [file join $scratch flat.dat] [sequence 8 fast_a {4.5e-6}]
+must_fail fast_never_falls {measure::wake_figures [measure::read_table [file join $scratch flat.dat]] \
+    [measure::read_params $scratch_par]}
+sequence_waveform [file join $scratch flat.dat] [sequence 8 fast_a {}]
+must_fail fast_never_rises {measure::wake_figures [measure::read_table [file join $scratch flat.dat]] \
+    [measure::read_params $scratch_par]}
+sequence_waveform [file join $scratch flat.dat] [sequence 8 ready {11.5e-6 12.5e-6}]
+must_fail figures_ready_falls {measure::wake_figures [measure::read_table [file join $scratch flat.dat]] \
+    [measure::read_params $scratch_par]}
+sequence_waveform [file join $scratch flat.dat] [sequence 8 ready {11.5e-6 12.5e-6 13.5e-6}]
+must_fail figures_ready_twice {measure::wake_figures [measure::read_table [file join $scratch flat.dat]] \
+    [measure::read_params $scratch_par]}
+
+# ---------------------------------------------------------------------------
+# Output edges against the RTL
+# ---------------------------------------------------------------------------
+foreach wake_cycles {0 1 8 15} {
+    check edges_right_$wake_cycles [expr {![catch {edge_check right $wake_cycles [sequence $wake_cycles]} message]}]
+}
+check edges_count [expr {![catch {edge_check right 8 [sequence 8]} count] && $count == 4}]
+
+# one edge a cycle early or late
+must_fail edges_en_a_late   {edge_check shifted 8 [sequence 8 en_a {5.5e-6}]}
+must_fail edges_en_a_early  {edge_check shifted 8 [sequence 8 en_a {3.5e-6}]}
+must_fail edges_fast_rise   {edge_check shifted 8 [sequence 8 fast_a {5.5e-6 12.5e-6}]}
+must_fail edges_fast_fall   {edge_check shifted 8 [sequence 8 fast_a {4.5e-6 13.5e-6}]}
+must_fail edges_ready_early {edge_check shifted 0 [sequence 0 ready {10.5e-6}]}
+must_fail edges_ready_late  {edge_check shifted 15 [sequence 15 ready {22.5e-6}]}
+must_fail edges_fast_extra  {edge_check shifted 0 [sequence 0 fast_a {4.5e-6 5.5e-6}]}
+must_fail edges_ready_drops {edge_check shifted 8 [sequence 8 ready {14.5e-6 16.5e-6}]}
+
+# an edge with the clock steady
+must_fail edges_ready_steady {edge_check shifted 0 [sequence 0 ready {11.2e-6}]}
+
+# bias_ok 1 ns before an edge may be taken on either, 50 ns before it may not
+check edges_bias_close_early [expr {![catch {edge_check close 0 [sequence 0 t_bias 4.499e-6]}]}]
+check edges_bias_close_late  [expr {![catch {edge_check close 0 [sequence 0 t_bias 4.499e-6 ready {12.5e-6}]}]}]
+must_fail edges_bias_close_far {edge_check close 0 [sequence 0 t_bias 4.499e-6 ready {13.5e-6}]}
+must_fail edges_bias_clear     {edge_check close 0 [sequence 0 t_bias 4.45e-6 ready {12.5e-6}]}
+
+check edges_bias_after_edge [expr {![catch {edge_check close 0 [sequence 0 t_bias 4.5015e-6]}]}]
+check edges_bias_after_next [expr {![catch {edge_check close 0 [sequence 0 t_bias 4.5015e-6 ready {12.5e-6}]}]}]
+
+# EN 1 ns after the edge at 2.5 us may still be taken on it
+check edges_en_close_early [expr {![catch {edge_check close 0 [sequence 0 t_en 2.5015e-6 en_a {3.5e-6}]}]}]
+check edges_en_close_late  [expr {![catch {edge_check close 0 [sequence 0 t_en 2.5015e-6]}]}]
+must_fail edges_en_close_far {edge_check close 0 [sequence 0 t_en 2.5015e-6 en_a {5.5e-6}]}
+
+# WAKE_CYCLES as ngspice may write it
+sequence_waveform [file join $scratch whole.dat] [sequence 8]
+write_file [file join $scratch whole.par] "t_en 2.52e-6\nvddd 1.2\nsettle_band 0.001\nwake_cycles 8.0\n"
+check edges_cycles_real [expr {![catch {edges::check [measure::read_table [file join $scratch whole.dat]] \
+    [measure::read_params [file join $scratch whole.par]] $scratch}]}]
+
+# bias_ok later moves READY with it
+check edges_bias_late [expr {![catch {edge_check late 0 [sequence 0 t_bias 6.2e-6 ready {13.5e-6}]}]}]
+must_fail edges_bias_late_missed {edge_check late 0 [sequence 0 t_bias 6.2e-6 ready {11.5e-6}]}
+
+# missing and garbled input
+sequence_waveform [file join $scratch right.dat] [sequence 8]
+set right_table [measure::read_table [file join $scratch right.dat]]
+sequence_params [file join $scratch right.par] 8
+set right_params [measure::read_params [file join $scratch right.par]]
+foreach name {edges_no_clock.dat edges_no_wake_cycles.par edges_half_cycle.par edges_stimulus.txt} {
+    check case_$name [file exists [file join $cases $name]]
+}
+must_fail edges_no_clock {edges::check [measure::read_table [file join $cases edges_no_clock.dat]] $right_params $scratch}
+must_fail edges_no_wake_cycles {edges::check $right_table [measure::read_params [file join $cases edges_no_wake_cycles.par]] $scratch}
+must_fail edges_half_cycle {edges::check $right_table [measure::read_params [file join $cases edges_half_cycle.par]] $scratch}
+must_fail figures_half_cycle {measure::wake_figures $right_table [measure::read_params [file join $cases edges_half_cycle.par]]}
+must_fail figures_no_wake_cycles {measure::wake_figures $right_table [measure::read_params [file join $cases edges_no_wake_cycles.par]]}
+must_fail edges_clock_flat {edge_check flat 8 [sequence 8 stop 0.45e-6 en_a {} ready {}]}
+must_fail edges_stimulus_garbled {edges::expected [edges::compile $scratch] [file join $cases edges_stimulus.txt] 8 {0.5e-6} 1}
+
+# ---------------------------------------------------------------------------
 # Post script end to end
 # ---------------------------------------------------------------------------
-file copy -force [file join $scratch low.dat] [file join $scratch wake.dat]
+# The figures of the right waveform: VOUT within 0.1 % 3.47652 us after EN
+# and flat after the fast phase, READY crossing 0.8 ns after 14.5 us, which
+# is 11.9808 us after EN.
+file copy -force [file join $scratch right.dat] [file join $scratch wake.dat]
+file copy -force [file join $scratch right.par] [file join $scratch wake.par]
 set env(SIGNOFF_DIR) $scratch
-set output [exec tclsh [file join $root scripts wake_post.tcl]]
-check post_prints_figures [regexp {settle_us = 7\.10} $output]
-check post_prints_error [regexp {error_mv = 2(\.0+)?\M} $output]
+check post_runs [expr {![catch {exec tclsh [file join $root scripts wake_post.tcl]} output]}]
+set printed [dict create]
+foreach line [split $output "\n"] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        dict set printed $name $value
+    }
+}
+foreach {name expected tolerance} {settle_us 3.47652 1e-5 ready_us 11.9808 1e-5 fast_off_step_mv 0 1e-6 rtl_edges 4 0} {
+    check post_prints_$name [expr {[dict exists $printed $name]
+        && [near [dict get $printed $name] $expected $tolerance]}]
+}
+sequence_waveform [file join $scratch wake.dat] [sequence 0 ready {10.5e-6}]
+sequence_params [file join $scratch wake.par] 0
+check post_fails_early_ready [catch {exec tclsh [file join $root scripts wake_post.tcl]}]
 file delete [file join $scratch wake.dat]
 check post_fails_without_data [catch {exec tclsh [file join $root scripts wake_post.tcl]}]
 
