@@ -17,11 +17,11 @@ XM2   fold2 vn   tail  vss  sg13_lv_nmos w=48u l=1u ng=8
 * ---------------------------------------------------------------------------
 * 36 units of the reference finger, 10 uA at tt
 XMT   tail  vbn  vss   vss  sg13_lv_nmos w=36u l=1u ng=36
-* Fast leg at half of the normal currents. A full second leg moved VOUT by
-* 1.05 mV when it turned off, as every inner node stepped, which is outside
-* the 0.6 mV settling band; at half the step is 0.52 mV. Fewer fingers than
-* half the main tail because vbnf is set at a higher current density (its
-* diode sees a sink current, not iref).
+* Fast leg at half of the normal currents. When it turns off, every inner
+* node steps and VOUT moves by about 1 mV, half of what a full second leg
+* gave in the schematic. Fewer fingers than half the main tail because vbnf
+* is set at a higher current density (its diode sees a sink current, not
+* iref).
 XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=12u l=1u ng=12
 
 * ---------------------------------------------------------------------------
@@ -46,7 +46,7 @@ XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=8u  l=2u ng=2
 * While the pair slews, one input device takes the whole tail, more than its
 * folding source gives, and its folding node fell onto the tail. The device
 * then left saturation, and the change of its large gate charge pulled the
-* 1 MOhm vmid node, so VOUT overshot by 12 %. Each clamp holds its folding
+* 1 MOhm vmid node, so VOUT overshot by 13 %. Each clamp holds its folding
 * node at about vbp - 0.35 V and is off in normal operation. Its drain is on
 * en, not vdda, because vbp sits at vdda in power-down.
 XCL1  en    vbp  fold1 vss  sg13_lv_nmos w=3u  l=0.3u

@@ -16,13 +16,18 @@ folded-cascode OTA with an NMOS input pair in weak inversion follows it in
 unity gain. Its output node is the dominant pole, so the load capacitor
 compensates the loop. The bias comes from a threshold-referenced current
 source, I = VGS/R on rhigh, whose reference device is sized for a VGS of
-at least 0.45 V at tt. Its current is 0.47 uA at tt and spans 0.36 to
-0.80 uA over the five corners (schematic, section 5). A wide-swing cascode
-generator turns this current into the OTA's bias lines. A
-second tail leg doubles the tail, the folding sources and the folded
-branches together during the first WAKE_CYCLES clock cycles, so that the
-output slews twice as fast while the non-dominant poles keep their distance
-from the unity-gain frequency.
+at least 0.45 V at tt. Its current is 0.466 uA at tt and spans 0.363 to
+0.812 uA over the five corners (schematic current source, startup bench of
+the run in section 5). A wide-swing cascode
+generator turns this current into the OTA's bias lines. Each cascode line
+comes from a replica of its cascode standing on an rhigh segment, so the
+drop across the folding sources and the NMOS mirror is I·R, which follows
+the reference VGS over process and temperature. A second tail leg adds half
+of the tail, folding-source and folded-branch currents during the first
+WAKE_CYCLES clock cycles, so that the output charges faster while the
+non-dominant poles keep their distance from the unity-gain frequency. Two
+clamps hold the folding nodes while the input pair slews, which keeps the
+conducting input device in saturation and the wake-up overshoot small.
 
 2 Pins
 ======
@@ -58,7 +63,7 @@ Block         Ports                                                           Fu
 refbuf_div    vdda vss en enb vmid                                            rhigh legs of 4 x 206 um each, PMOS switch at the top
 refbuf_ibias  vdda vss en enb iref bias_ok n1 ng                              VGS/R loop, start-up branch, iref output, bias_ok flag
 refbuf_cbias  vdda vss en enb iref vbn vbcn vbp vbcp vbnf vbpf                wide-swing cascode bias lines
-refbuf_ota    vdda vss en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf fast     folded-cascode OTA with fast leg and inner-node clamps
+refbuf_ota    vdda vss en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf fast     folded-cascode OTA, fast leg, slew and inner-node clamps
               fastb
 refbuf_park   vdda vss en_a fast_a en enb fast fastb vout iref vbn vbcn vbp   VDDA-level control buffers, clamps on vout, iref and
               vbcp vbnf vbpf                                                  every bias line
@@ -104,52 +109,96 @@ Here s is the first edge that samples bias_ok high.
 5 Figures
 =========
 
-The figures below are schematic results of the CI run of .ci/run on a fresh
-clone on 2026-12-25 (``signoff run signoff/refbuf.toml`` from ``make
-test``). A row that runs several settings gives its worst one. The five
-corners are those of the locked limits: tt, slow_cold (ss MOS, 0 °C,
-1.08 V), fast_hot (ff MOS, 85 °C, 1.32 V), low_current (ff MOS, wcs
-passives, 85 °C) and high_current (ss MOS, bcs passives, 0 °C). The last
-two pair the MOS and passive corners in the directions meant to give the
-lowest and the highest bias current. In this design low_current does give
-the lowest, but fast_hot gives a higher current than high_current.
+The figures below come from the fresh-clone CI run of .ci/run on
+2026-12-25 at commit 2dba8a3 (``signoff run signoff/refbuf.toml`` from
+``make test``, 1264 s of wall time on 8 cores). In every bench refbuf_ota
+and refbuf_cbias are simulated from their extracted layouts (capacitance
+only) and refbuf_div, refbuf_ibias and refbuf_park from their schematics
+with estimated wire loads. The sequencer runs as kit transistor cells. A
+row that runs several settings gives its worst one at each corner. The five
+corners are those of the locked limits: tt, slow_cold (ss MOS, wcs passives,
+0 °C, 1.08 V), fast_hot (ff MOS, bcs passives, 85 °C, 1.32 V), low_current
+(ff MOS, wcs passives, 85 °C, 1.08 V) and high_current (ss MOS, bcs passives,
+0 °C, 1.08 V). In the wake runs EN rises 20 ns after a rising CLK edge, the
+phase that delays the synchroniser most.
 
-====================================  ======  =========  ========  ===========  ============  ===========
-Figure                                tt      slow_cold  fast_hot  low_current  high_current  Limit
-====================================  ======  =========  ========  ===========  ============  ===========
-VOUT error after READY (mV)           0.31    0.22       0.75      0.51         0.33          ≤ 4
-EN to VOUT settled (us)               16.74   6.90       16.75     16.98        4.55          ≤ 20
-EN to READY (us)                      18.20   18.20      18.20     18.20        18.20         ≤ 20
-READY after VOUT settled (us)         1.46    2.30       1.46      1.23         4.66          ≥ 0
-OTA gain (dB)                         66.3    67.1       60.4      64.0         63.9          ≥ 60
-Unity-gain bandwidth, 20 pF (kHz)     781     617        1037      563          1010          ≥ 500
-Phase margin, 5 to 30 pF (°)          77.5    79.7       74.4      77.2         77.6          ≥ 60
-Ripple rejection at 1 kHz (dB)        59.9    57.5       63.0      57.7         62.0          ≥ 40
-Power-down current (nA)               1.4     0.1        51.4      46.9         0.1           ≤ 100
-Start-up from ground (us)             0.75    0.64       0.75      1.09         0.35          ≤ 10
-Start-up from supply (us)             0.76    0.67       0.75      1.09         0.34          ≤ 10
-Current after 1 ms ramp / normal      1.00    1.00       1.00      1.00         1.00          0.9 to 1.1
-Bias current (uA)                     0.467   0.364      0.803     0.361        0.716
-Current source phase margin (°)       92.2    90.9       101.3     103.9        94.6          ≥ 45
-bias_ok rise, current / normal        0.74    0.83       0.57      0.58         0.79          0.5 to 0.9
-bias_ok fall, current / normal        0.71    0.78       0.57      0.56         0.76          0.3 to 0.9
-====================================  ======  =========  ========  ===========  ============  ===========
+.. include:: figures.rst
 
-The enabled VDDA current is 16.05 uA at tt, under the 30 uA limit and over
-the 15 uA stretch target. The offset from divider and OTA mismatch has a
-sigma of 1.75 mV over 30 samples at tt (limit 4 mV, untrimmed). With
-30 pF, WAKE_CYCLES = 0 and VDDA at 1.32 V, READY rises 1.59 us after VOUT
-has settled at low_current.
+The enabled VDDA current is 16.53 uA at tt, under the 30 uA limit and over
+the 15 uA stretch target. In the same run the drawn blocks' own
+configurations give a pair offset sigma of 0.852 mV over 30 samples of the
+extracted OTA (limit 4 mV), and an OTA gain of at least 68.58 dB with the
+extracted cascode bias generator (limit 60 dB).
 
-With WAKE_CYCLES of 8 or more, the settling time follows the end of the
-fast-charge phase at tt, fast_hot and low_current, because turning the
-second tail leg off moves VOUT by more than 0.1 % once more. READY still
-rises at least 1.2 us later. The bias current spans 0.36 to 0.80 uA, so the
-OTA's bandwidth and slew rate vary by about the same factor of 2.2.
+With WAKE_CYCLES of 8 or 15, VOUT settles only after the fast leg turns
+off, because that step moves VOUT by 0.99 mV at tt and 0.66 to 1.52 mV at
+the other corners, outside the 0.1 % band (wake figure fast_off_step_mv of
+the same run). READY still rises at least 1.45 us after VOUT has settled.
+With WAKE_CYCLES = 0, VOUT settles 4.3 to 8.2 us after EN. The bias current
+spans a factor of 2.2 over the corners, and so do the OTA's bandwidth and
+slew rate.
 
-6 Area
+6 Layout
+========
+
+refbuf_ota and refbuf_cbias are drawn by short Magic Tcl scripts from the
+kit's device generators. Both pass the kit's DRC deck and match their
+schematics in LVS in the same CI run. In the OTA the input pair is
+interdigitated in one row with the two halves mirrored about the centre,
+and the tail, the folding sources, the cascodes and the mirror are each in
+common centroid, all with dummies at the row ends. In refbuf_cbias the
+NMOS mirror on iref and the PMOS mirror on vbp use the unit fingers of the
+OTA's tail (1 um) and folding sources (2 um), mirror-symmetric about their
+axis with end dummies. Their one-unit devices flank the axis, because a
+narrower finger would change the mirror ratios across the two blocks.
+
+The project measures two of the kit's rules on each drawn block with its
+own script (scripts/layout_rules.tcl), beside the kit's deck. The table
+below gives its figures in the same CI run.
+
+============  ==============  ===================  =============================
+Block         N+ areas, ties  Farthest point (um)  Wide-metal spacing violations
+============  ==============  ===================  =============================
+refbuf_ota    94, 6           6.35                 0
+refbuf_cbias  13, 1           12.17                0
+============  ==============  ===================  =============================
+
+LU.b allows 20 um. Run on shapes of known answer, the kit's deck was seen to
+code both rules only in part: it passes an N+ area whose nearest point lies
+within 20 um of a tie while its far end does not, it counts an uncontacted
+p+ area as a tie, and its wide-metal spacing checks miss a wide neighbour
+and notches inside one wide shape. The project's script judges all of
+these.
+
+.. image:: plots/refbuf_ota.png
+
+.. image:: plots/refbuf_cbias.png
+
+The two plots are rendered from the GDS of the run by scripts/layout_png.py.
+
+7 Area
 ======
 
-The OTA and the cascode bias generator are not drawn yet, so no area is
-given. The synthesised sequencer maps to 67 cells with 1179 um2 of cell
-area (Yosys statistics of syn/refbuf_seq.tcl).
+The table below gives the area of each block in the same CI run.
+
+============  =================  =========================================
+Block         Area (um2)         Source
+============  =================  =========================================
+refbuf_ota    3358               drawn, figure refbuf_ota.area_um2
+refbuf_cbias  1119               drawn, figure refbuf_cbias.area_um2
+refbuf_seq    1179               cell area, Yosys statistics of synthesis
+============  =================  =========================================
+
+refbuf_div, refbuf_ibias and refbuf_park are not drawn yet, so no area of
+the whole macro is given.
+
+8 Crossings
+===========
+
+Every block's shortest bench was run once at the 40 crossings of MOS
+corner, temperature, VDDA and passives that the specification's ranges
+allow, and the wake bench at eight of them. The results, failures
+included, are kept in Reference buffer results at crossings. Two failures
+found there were mended in the design: the open-loop gain fell to 45.4 dB at
+ss, 85 °C, 1.08 V with bcs passives, and the current source's local loop
+lost its gain at the same crossing.

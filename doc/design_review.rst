@@ -1,6 +1,6 @@
-=============================
+==============================
 Reference buffer design review
-=============================
+==============================
 
 1 Findings
 ==========
@@ -115,7 +115,122 @@ that covers it.
        with tests on known passing and failing shapes and garbled input.
      - not built yet, listed in signoff/pending under layout_rules
 
-2 Open points
+2 Review of the first cut
+=========================
+
+The first cut was read as netlists and waveforms, run on a fresh clone,
+and run again at crossings outside the five corners that the supply and
+temperature ranges allow. The table below gives each finding with the run
+of this project that shows the failure or its absence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5
+     - high
+     - Open-loop gain 60.39 dB at fast_hot, and 45.4 dB at ss, 85 C,
+       1.08 V with bcs passives, where the PMOS output cascode sat in
+       triode. The long diodes that set vbcp and vbcn in strong inversion
+       drifted by about 0.2 V between 0 and 85 C.
+     - Each cascode line comes from a replica of its cascode standing on
+       an rhigh segment, so the folding sources and the mirror keep 0.17
+       to 0.29 V at every crossing. The PMOS cascodes are 2 um long. The
+       lowest gain at the crossings is 65.4 dB.
+     - gain row at the five corners; loop bench at the 40 crossings
+       (Reference buffer results at crossings, section 2)
+   * - R6
+     - high
+     - The wake deck stopped with a time step too small at the filtered
+       clock node in some crossing runs at slow and skewed MOS corners.
+     - ngspice's charge tolerance of 10 fC was more than any node of the
+       kit's cells holds, so the step control ignored the logic and tried
+       long steps across clock edges, from which Newton did not recover.
+       The deck sets chgtol to 1 fC and keeps KLU, the kit's transistor
+       cells and the 10 kOhm, 100 fF source of every logic input.
+     - wake bench at the five corners and at eight crossings
+       (Reference buffer results at crossings, section 2)
+   * - R7
+     - medium
+     - VOUT overshot to 0.678 V (13 %) at tt with WAKE_CYCLES = 15. While
+       the pair slewed, one input device took the whole tail, more than
+       its folding source gave, so its folding node fell onto the tail.
+       The device left saturation, and the change of its gate charge pulled
+       the 1 MOhm vmid node up, which VOUT followed.
+     - NMOS clamps from en, gated by vbp, hold both folding nodes near
+       0.44 V. The overshoot is a wake figure held by the row overshoot
+       (at most 10 %), and is 2.2 to 7.4 % over the corners.
+       The rest comes from the input device's gate charge as its VGS falls
+       from full steering to balance, and costs no settling time against
+       the rows.
+     - wake bench figure overshoot_pct, per corner in the datasheet
+   * - R8
+     - medium
+     - Turning the fast leg off moved VOUT by 1.05 mV at tt, outside the
+       0.6 mV band. The DC error of the two modes differs by less than
+       0.11 mV at every crossing, so the step is a transient, as every
+       inner node of the OTA steps with the currents. Faster or slower
+       off-switches changed it only for the worse (2.7 mV when the folding
+       sources lagged the tail).
+     - The fast leg adds half of the normal currents, which brought the
+       step to 0.52 mV in a schematic run at tt. With the OTA extracted it
+       is 0.99 mV at tt and 0.66 to 1.52 mV at the other corners, so
+       settling with WAKE_CYCLES of 8 or 15 still follows the end of the
+       fast phase. Three ways of switching were tried (Reference buffer
+       design failures, section 1), and none kept the
+       step inside the band, because it comes from every inner node of
+       the OTA moving with the currents. The runs at every corner show
+       READY at least 1.45 us after VOUT has settled, and settling by
+       17.54 us at worst against the 20 us limit (datasheet, section 5).
+     - wake bench figure fast_off_step_mv, settle and ready_after_settle
+       rows at WAKE_CYCLES 8 and 15
+   * - R9
+     - high
+     - At tt with WAKE_CYCLES = 0 the master latch of the bias_meta flop
+       went to mid-rail with its clock steady and took bias_ok at once, so
+       READY rose one cycle before the RTL's cycle.
+     - The same long steps as in R6 left the latch on its metastable
+       point, where the Gear method held it. The chgtol of R6 removes
+       them. The post script now runs the sequencer RTL in Icarus on the
+       measured EN, RST_N, bias_ok and clock edges and fails any run whose
+       en_a, fast_a or READY edge falls on another cycle or later than
+       10 ns after its clock edge.
+     - wake post script, every run; unit tests with an output edge moved
+       by one cycle either way, an extra edge, and a READY that drops
+   * - R10
+     - medium
+     - The wake figures used only the first rise of READY and averaged
+       the error and current at the end whatever READY did.
+     - The post script fails a run in which READY falls after its rise or
+       rises twice after EN, so both windows lie where READY is high.
+     - unit tests ready_falls_again, ready_rises_twice and the two
+       whole-waveform cases
+   * - R11
+     - medium
+     - The start-up presets acted at t = 0 but enable came at 200 ns,
+       after the power-down devices had parked the loop, so both rows
+       showed the parked start.
+     - The preset instances are enabled from t = 0. The start from the
+       parked state is the row startup_parked, and the planted injector
+       fault is judged on it, because from the presets the injector is
+       not needed.
+     - startup_gnd, startup_vdd and startup_parked rows, every mismatch
+       sample
+
+   * - R12
+     - low
+     - EN arrived 0.2 us before a clock edge, the most favourable phase.
+     - EN now rises 20 ns after a rising CLK edge, outside the flops'
+       setup and hold window, so the synchroniser loses almost a whole
+       cycle, and the run is lengthened to match.
+     - settle, ready and ready_after_settle rows
+
+3 Open points
 =============
 
 The divider's thermal noise has no row yet and belongs to the later noise

@@ -51,6 +51,45 @@ cause and fix. All were found in schematic runs of the benches named.
      - The OTA had no enable, so tail, folding and mirror nodes were held
        only by leakage.
      - en and enb ports on refbuf_ota and minimum clamps to VSS.
+   * - Gain 45.4 dB at ss, 85 C, 1.08 V, bcs (loop bench at the
+       crossings)
+     - vbcp and vbcn came from long narrow diodes in strong inversion,
+       whose VGS rose by about 0.2 V from 0 to 85 C, so the folding
+       sources took 0.40 V and the PMOS output cascode was left in triode
+       (gm/gds of 7.6). A first replica on a whole 153 um rhigh segment
+       overshot on the NMOS side (52.4 dB), because the reference VGS
+       spreads from 0.35 to 0.66 V over the crossings.
+     - Replicas of the cascodes on 115 um and 84 um rhigh segments, with
+       their current densities matched to the cascodes, and PMOS
+       cascodes 2 um long. 65.4 dB at the worst crossing.
+   * - VOUT overshoot of 13 % on wake-up (wake bench at tt)
+     - The folding source of the conducting input device gave less than
+       the whole tail, so the folding node fell onto the tail node and the
+       device's gate charge, released as it left the triode region,
+       pulled the 1 MOhm vmid node up. Holding the divider switch off until
+       bias_ok, so that the tail would follow vmid up, left the peak at
+       0.674 V and was taken out again.
+     - Slew clamps on both folding nodes (NMOS from en, gated by vbp).
+       0.633 V at tt in the schematic, and 2.2 to 7.4 % over the corners
+       with the OTA extracted.
+   * - VOUT step of 1.05 mV when the fast leg turns off (wake bench at
+       tt)
+     - Every inner node of the OTA steps when half of its currents go,
+       and the mirror side recovers through the mirror pole. A weaker PMOS
+       off-switch made it 2.7 mV, and a stronger one or a weaker NMOS one
+       left it at 1.05 mV.
+     - A fast leg of half the normal currents: 0.52 mV at tt in the
+       schematic, but 0.66 to 1.52 mV over the corners with the OTA
+       extracted. The step stays outside the band, and the settle and
+       ready rows are met with READY at least 1.45 us after settling.
+   * - UGB 488.8 kHz at slow_cold after the cbias layout (loop bench)
+     - The reference and sink fingers in refbuf_cbias were split into
+       0.5 um NMOS and 1 um PMOS fingers for a true common centroid,
+       while the OTA's tail and folding sources keep 1 um and 2 um
+       fingers. The narrow-width effect moved the mirror ratios across
+       the two blocks by 8 to 13 %.
+     - Unit fingers of the OTA's width in refbuf_cbias, with the one-unit
+       devices flanking the axis of each mirror.
    * - Power-down current 119 nA at fast_hot (pd bench)
      - An off NMOS with VDDA across it leaks about 13 nA/um at fast_hot,
        forty times a PMOS, and NMOS gates at VDDA tunnel about 5 nA/um2.
@@ -80,6 +119,20 @@ cause and fix. All were found in schematic runs of the benches named.
        wire on every net between cells and 0.5 fF on every node inside a
        cell. KLU with the smoothed inputs alone still failed in one run in
        six.
+   * - Time step too small at clk_f in crossing runs at slow and skewed
+       MOS corners (wake bench), and the bias_meta flop taking bias_ok one
+       cycle early at tt with WAKE_CYCLES = 0
+     - ngspice's default chgtol of 10 fC is more charge than any node of
+       the kit's cells holds, so the step control did not watch the logic.
+       Steps of 0.7 ns were tried across clock edges and of 10 ns into the
+       rise of bias_ok. Each retry starts from the failed attempt, and from
+       there Newton either did not converge again or left the master latch
+       on its metastable point, where the Gear method held it until
+       bias_ok rose.
+     - chgtol of 1 fC in the wake deck, with KLU, the kit's transistor
+       cells and the smoothed logic inputs kept. The post script compares
+       every edge of en_a, fast_a and READY with the RTL's cycle in
+       Icarus, so a run with such an edge now fails.
    * - Loop gain read -0.5 on a loop of known gain 31.25
      - Wrong closed form for the probe combination.
      - Middlebrook's combination of the voltage and current return ratios.
@@ -97,6 +150,11 @@ cause and fix. All were found in schematic runs of the benches named.
      - A preset run still under 50 nA at its end prints the length of
        the run, 29.8 us, as its start time. The planted fault wires the
        injector to the mirror gate, which holds the loop at zero current.
+   * - Both start-up rows showed the parked start (startup bench)
+     - The .ic presets act at t = 0, but enable came at 200 ns, by which
+       time the power-down devices had taken pg to vdda and n1 to vss.
+     - The preset instances are enabled from t = 0, and the parked start
+       is a third instance and row.
    * - A measure named like a node hid the node
      - ngspice vectors and node names share one name space.
      - Result names differ from node names.
@@ -124,3 +182,40 @@ cause and fix. All were found in schematic runs of the benches named.
    * - Outputs unknown from time 0
      - A clear that is active at time 0 never sees a falling edge.
      - The testbench starts with EN high, so RST_N gives the first clear.
+
+4 Layout
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A failing layout script left make's status at 0
+     - Magic prints "Error parsing" for a Tcl error in its command-line
+       script and still exits with 0.
+     - Each layout script sources itself under catch, deletes any
+       partial GDS and exits with 1.
+   * - rhigh failed the kit's rules and Magic's own GDS reader
+     - Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), and has
+       no mask hint for nSD.
+     - A KLayout step copies each resistor cell's pSD shape onto nSD and
+       EXTBlock, as the kit's rhigh PCell draws them.
+   * - M2.d on every rhigh end contact
+     - The rhigh generator adds via1 and a small metal2 pad to each end
+       contact by default.
+     - The generator is called with vias 0, and the free end gets a
+       larger labelled metal1 patch (M1.d).
+   * - M1.b notches beside the contact strips
+     - A via pad wider than its stub, and stubs 0.08 um from the gate
+       contact.
+     - Via pads as wide as the stub, and stubs that pass the gate 0.12 um
+       outside the contact.
+   * - Cells moved only in part
+     - move by dx dy does not parse its x value, and select area followed
+       by move shifted part of the cell.
+     - Every cell is placed with move e, w, n or s by coordinates computed
+       from the origin.
+

@@ -65,6 +65,7 @@ proc read_specs {path} {
 # Values
 # ---------------------------------------------------------------------------
 set values [dict create]
+set statistics [dict create]
 set lines [split [string trim [slurp $values_path]] "\n"]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     puts stderr "datasheet_figures: $values_path has an unknown header"
@@ -77,8 +78,11 @@ foreach line [lrange $lines 1 end] {
         exit 2
     }
     lassign $fields row where value
-    # the statistic of a mismatch row comes as a row of its own
-    if {[string match "*sigma of*" $where]} continue
+    # a sigma row gives only its statistic, as signoff computed it
+    if {[regexp {sigma of (\d+) samples} $where -> count]} {
+        dict set statistics $row [list $count $value]
+        continue
+    }
     dict lappend values $row [list [lindex [split $where " ,"] 0] $value]
 }
 
@@ -114,9 +118,14 @@ set rows [list [list Row {*}$corners Limit]]
 set samples [list [list Row Samples Result Limit]]
 foreach spec [read_specs $config] {
     set name [dict get $spec name]
-    if {![dict exists $values $name]} continue
     set pick [expr {[dict exists $spec min] && ![dict exists $spec max] ? "min" : "max"}]
 
+    if {[dict exists $statistics $name]} {
+        lassign [dict get $statistics $name] count value
+        lappend samples [list $name $count [format "sigma %.3g" $value] [limit_text $spec]]
+        continue
+    }
+    if {![dict exists $values $name]} continue
     if {[dict exists $spec samples]} {
         set numbers [lmap pair [dict get $values $name] {lindex $pair 1}]
         if {[dict exists $spec statistic] && [dict get $spec statistic] eq "sigma"} {

@@ -13,7 +13,7 @@ power-down every node is parked at a rail.
 
 All circuits are hand-written SPICE on sg13_lv devices, rhigh and cap_cmim
 of the PDK, and the sequencer is synthesisable SystemVerilog mapped onto
-sg13g2_stdcell. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+sg13g2_stdcell. Its figures are in [the datasheet](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -32,53 +32,74 @@ sg13g2_stdcell. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 2 Results
 
-The figures below come from the schematic view, in the `signoff run
-signoff/refbuf.toml` that `make test` made in the CI run of .ci/run on a
-fresh clone on 2026-12-25. Each is the worst over the five corners of
-signoff/refbuf.limits.toml and every setting that its row runs, unless the
-row names one corner. Nothing is drawn yet, so no figure comes from an
-extracted layout.
+The figures below come from the fresh-clone CI run of .ci/run on
+2026-12-25 at commit 2dba8a3 (`signoff run` on every configuration from
+`make test`). The OTA and the cascode bias generator are simulated from
+their extracted layouts and the other analog blocks from their schematics,
+with the sequencer as kit transistor cells. Each figure is the worst over
+the five corners of signoff/refbuf.limits.toml and every setting that its
+row runs, unless the row names one corner.
 
 | Figure | Limit | Worst | Where |
 |--------|-------|-------|-------|
-| VOUT error after READY, typical corner | at most 4 mV | 0.31 mV | tt |
-| VOUT error after READY | at most 4 mV | 0.75 mV | fast_hot |
-| EN to VOUT settled within 0.1 % | at most 20 us | 16.98 us | low_current, WAKE_CYCLES = 15 |
-| EN to READY | at most 20 us | 18.20 us | slow_cold, WAKE_CYCLES = 15 |
-| READY rise after VOUT settled | at least 0 us | 1.23 us | low_current, WAKE_CYCLES = 15 |
-| READY rise after VOUT settled, 30 pF, WAKE_CYCLES = 0, 1.32 V | at least 0 us | 1.59 us | low_current |
-| Enabled VDDA current | at most 30 uA | 16.05 uA | tt |
-| Enabled VDDA current, stretch | at most 15 uA | 16.05 uA, missed | tt |
-| OTA open-loop gain | at least 60 dB | 60.39 dB | fast_hot |
-| Unity-gain bandwidth, 20 pF, fast leg off | at least 500 kHz | 563 kHz | low_current |
-| Phase margin, 5 to 30 pF, fast leg off and on | at least 60° | 74.4° | fast_hot, 30 pF, fast leg on |
-| VDDA ripple rejection at 1 kHz, stretch | at least 40 dB | 57.5 dB | slow_cold |
-| Offset sigma, 30 mismatch samples | at most 4 mV | 1.75 mV | tt |
-| Power-down VDDA current | at most 100 nA | 51.4 nA | fast_hot |
-| Start-up to 90 % of bias current, preset to ground | at most 10 us | 1.09 us | low_current |
-| Start-up to 90 % of bias current, preset to supply | at most 10 us | 1.09 us | low_current |
+| VOUT error after READY, typical corner | at most 4 mV | 0.28 mV | tt |
+| VOUT error after READY | at most 4 mV | 0.50 mV | fast_hot |
+| EN to VOUT settled within 0.1 % | at most 20 us | 17.54 us | low_current, WAKE_CYCLES = 15 |
+| EN to READY, EN just after a CLK edge | at most 20 us | 18.98 us | WAKE_CYCLES = 15 |
+| READY rise after VOUT settled | at least 0 us | 1.45 us | low_current, WAKE_CYCLES = 15 |
+| READY rise after VOUT settled, 30 pF, WAKE_CYCLES = 0, 1.32 V | at least 0 us | 2.67 us | low_current |
+| VOUT overshoot on wake-up | at most 10 % | 7.36 % | high_current |
+| Enabled VDDA current | at most 30 uA | 16.53 uA | tt |
+| Enabled VDDA current, stretch | at most 15 uA | 16.53 uA, missed | tt |
+| OTA open-loop gain | at least 60 dB | 68.59 dB | low_current |
+| Unity-gain bandwidth, 20 pF, fast leg off | at least 500 kHz | 553 kHz | low_current |
+| Phase margin, 5 to 30 pF, fast leg off and on | at least 60° | 71.6° | fast_hot, 5 pF |
+| VDDA ripple rejection at 1 kHz, stretch | at least 40 dB | 57.4 dB | slow_cold |
+| Offset sigma, 30 mismatch samples | at most 4 mV | 1.68 mV | tt |
+| Input pair offset sigma, extracted OTA, 30 samples | at most 4 mV | 0.85 mV | tt |
+| OTA gain with the extracted cascode bias | at least 60 dB | 68.58 dB | low_current |
+| Power-down VDDA current | at most 100 nA | 63.3 nA | fast_hot |
+| Start-up to 90 % of bias current, from ground, supply and the parked state | at most 10 us | 3.29 us | slow_cold, from supply |
+| Start-up, every one of 30 mismatch samples | at most 10 us | 2.49 us | tt, from supply |
 | Bias current after a 1 ms ramp over its normal value | 0.9 to 1.1 | 1.00 | every corner |
-| Current source loop phase margin | at least 45° | 90.9° | slow_cold |
-| Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.57 to 0.83 | fast_hot, slow_cold |
-| Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.56 to 0.78 | low_current, slow_cold |
+| Current source loop phase margin | at least 45° | 94.8° | slow_cold |
+| Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.55 to 0.82 | low_current, slow_cold |
+| Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.56 to 0.77 | low_current, slow_cold |
+
+Both drawn blocks pass the kit's DRC deck, LVS and the project's own
+measurement of LU.b and the wide-metal spacing, and their configurations
+end with SIGNOFF PASS. The datasheet gives every row at each corner, the
+layouts and their areas, and the crossings of the supply and temperature
+ranges beyond the five corners are kept in Reference buffer results at
+crossings.
 
 Nine rows are not measured yet: the real-number model, the sequencer bench
 around it and the OpenROAD flow of the sequencer. They stand in
-signoff/pending with their reasons, as do the drawn OTA and cascode bias
-generator, the project's own layout-rule check and three of the four planted
-faults. `signoff run` therefore ends with SIGNOFF OPEN.
+signoff/pending with their reasons, as do the two planted faults that wait
+for them. `signoff run signoff/refbuf.toml` therefore ends with SIGNOFF
+OPEN.
 
 ## 3 Use
 
-| Command     | What it does |
-|-------------|--------------|
-| `make`      | synthesises the sequencer into build/syn/refbuf_seq.spice and runs the wake bench at the typical corner |
-| `make test` | runs the unit tests (waveform measurements, sequencer testbench on RTL and netlist), then `signoff run` on every configuration in signoff/ |
+| Command          | What it does |
+|------------------|--------------|
+| `make`           | synthesises the sequencer into build/syn/refbuf_seq.spice and runs the wake bench at the typical corner |
+| `make layout`    | runs the Magic Tcl scripts in layout/ and writes build/layout/refbuf_ota.gds and refbuf_cbias.gds |
+| `make rules`     | measures LU.b and the wide-metal spacing on each drawn block with scripts/layout_rules.tcl |
+| `make test`      | runs the unit tests (waveform measurements, edge check, rule measurement, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | runs every short bench at the 40 crossings and the wake bench at eight of them, outside CI, and writes the tables in doc/ |
+| `make figures`   | writes the datasheet's per-corner table and the layout plots from the last `signoff run` |
 
-The project needs ngspice, Yosys with read_slang, Icarus Verilog, tclsh, the
-IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` sign-off command. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
-that every failing item stands in signoff/pending with its reason.
+The project needs ngspice, Yosys with read_slang, Icarus Verilog, Magic,
+tclsh with tcllib, a Python with the klayout module in `$PYTHON_EXE`, the
+IHP SG13G2 PDK under `$PDK_ROOT`, and two checks. The first is the `signoff`
+sign-off command: only a last line of SIGNOFF PASS from `signoff run` is
+signed off, and SIGNOFF OPEN means that every failing item stands in
+signoff/pending with its reason. The second is the project's own
+measurement of LU.b and the wide-metal spacing rules, scripts/layout_rules.tcl,
+which runs beside the kit's DRC deck because that deck codes both rules only
+in part. Its last lines give the violations of each rule, and it exits with
+1 on a violation and 2 on any input that it cannot measure exactly.
 
 ## 4 Layout of the repository
 
@@ -88,15 +109,17 @@ that every failing item stands in signoff/pending with its reason.
 | rtl/       | refbuf_seq.sv, the wake-up sequencer |
 | syn/       | Yosys Tcl script that maps the sequencer onto sg13g2_stdcell |
 | benches/   | ngspice decks, one per bench of signoff/refbuf.toml |
-| scripts/   | Tcl waveform measurements of the wake bench |
+| layout/    | Magic Tcl scripts of the drawn OTA and cascode bias generator |
+| scripts/   | Tcl measurements of the wake bench, the layout-rule measurement, crossing and datasheet scripts |
 | signoff/   | sign-off configuration, locked limits copy and the pending list |
 | tests/     | unit tests, sequencer testbench, planted faults, test cases |
-| doc/       | datasheet, design review, design failures |
+| doc/       | datasheet, design review, design failures, crossings, plots |
 
 ## 5 Continuous integration
 
 `.ci/run` checks the tools, installs the Debian packages that it needs and
 runs `make test`. It prints signoff/pending first. On this machine (8
-cores) the whole run took 533 s of wall time in the fresh-clone run of
-2026-12-25 that made the figures above, and it ends with SIGNOFF OPEN and
-exit status 0.
+cores) the whole run took 1264 s of wall time in the fresh-clone run of
+2026-12-25 that made the figures above. It ends with SIGNOFF OPEN for
+signoff/refbuf.toml, SIGNOFF PASS for the two drawn blocks and exit
+status 0.
