@@ -28,7 +28,7 @@ build/syn/refbuf_seq.spice: rtl/refbuf_seq.sv syn/refbuf_seq.tcl
 # ---------------------------------------------------------------------------
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl $(wildcard layout/*.py)
+build/layout/%.gds: layout/%.tcl layout/draw.tcl $(wildcard layout/*.py)
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
