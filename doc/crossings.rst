@@ -39,7 +39,25 @@ The lowest margins are the open-loop gain of 65.2 dB at sf_85c_1v08_bcs
 531 kHz at ff_0c_1v08_wcs, and the rise of bias_ok at 0.503 of the normal
 current at ff_85c_1v32_wcs, against a floor of 0.5.
 
-3 Failures found at the crossings and mended
+3 Wake bench
+============
+
+The wake deck ran at the eight crossings below, chosen where the short
+benches gave the lowest bias current, gain, bandwidth or supply, for
+WAKE_CYCLES 0, 8 and 15 and for the 30 pF case of the row
+ready_after_settle_30p. It comes from the run of ``make crossings`` on
+2026-12-25 (extracted OTA and cascode bias, the other blocks schematic,
+the sequencer as kit transistor cells). Every one of the 40 runs
+converged, every edge of en_a, fast_a and READY fell on the RTL's clock
+cycle, and every wake row was met. The margin column includes the 30 pF
+case, which gives its lowest value of 0.557 us at ss_0c_1v08_wcs.
+
+.. include:: crossings_wake.rst
+
+The enabled VDDA current, whose row holds at the typical corner only,
+reaches 30.8 uA at ff_85c_1v32_bcs, as at the locked fast_hot corner.
+
+4 Failures found at the crossings and mended
 ============================================
 
 The table below lists each failure that a crossing showed, with the run

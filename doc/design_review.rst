@@ -154,7 +154,7 @@ of this project that shows the failure or its absence.
        The deck sets chgtol to 1 fC and keeps KLU, the kit's transistor
        cells and the 10 kOhm, 100 fF source of every logic input.
      - wake bench at the five corners and at eight crossings
-       (Reference buffer results at crossings, section 2)
+       (Reference buffer results at crossings, section 3)
    * - R7
      - medium
      - VOUT overshot to 0.678 V (13 %) at tt with WAKE_CYCLES = 15. While
