@@ -119,20 +119,36 @@ cause and fix. All were found in schematic runs of the benches named.
        wire on every net between cells and 0.5 fF on every node inside a
        cell. KLU with the smoothed inputs alone still failed in one run in
        six.
-   * - Time step too small at clk_f in crossing runs at slow and skewed
-       MOS corners (wake bench), and the bias_meta flop taking bias_ok one
-       cycle early at tt with WAKE_CYCLES = 0
+   * - Time step too small at rising CLK edges in crossing runs at slow
+       and skewed MOS corners (wake bench), reported at clk_f or vout
      - ngspice's default chgtol of 10 fC is more charge than any node of
-       the kit's cells holds, so the step control did not watch the logic.
-       Steps of 0.7 ns were tried across clock edges and of 10 ns into the
-       rise of bias_ok. Each retry starts from the failed attempt, and from
-       there Newton either did not converge again or left the master latch
-       on its metastable point, where the Gear method held it until
-       bias_ok rose.
-     - chgtol of 1 fC in the wake deck, with KLU, the kit's transistor
-       cells and the smoothed logic inputs kept. The post script compares
-       every edge of en_a, fast_a and READY with the RTL's cycle in
-       Icarus, so a run with such an edge now fails.
+       the kit's cells holds, so the step was set by the smooth filtered
+       input, and steps of about 0.7 ns were tried across the clock
+       buffer's switching. At sf, 0 C, 1.08 V Newton failed on 7 of 13
+       rising edges. ngspice starts each retry from the failed attempt,
+       and at 24.5 us no retry converged down to 1e-19 s. The node named
+       is the first free node of the matrix, not the cause.
+     - chgtol of 1 fC in the wake deck, with KLU, the kit cells and the
+       smoothed inputs kept. The same run then had no Newton failure in
+       34 us, with twice the time points. In 12.6 us runs at that corner
+       SPARSE gave 3 Newton failures and a 2 ns maximum step 2, while an
+       rshunt of 1 TOhm and a chgtol of 3 fC gave none. itl4 had no
+       effect. The five corners and eight crossings then ran at
+       WAKE_CYCLES 0, 8 and 15 without a failure.
+   * - bias_meta took bias_ok one cycle early at tt, WAKE_CYCLES = 0
+       (wake bench), and READY rose at 10.50 us
+     - A 10 ns step into the rise of bias_ok was rejected, and its 1.55 ns
+       retry started from the rejected solution. Newton put every node of
+       the flop at mid-rail with CLK steady. That metastable point solves
+       a step fifty times the latch's regeneration time, so the Gear method
+       held it for 10 ns until bias_ok tipped it through the off pass
+       gate. The 10 fC charge tolerance did not see the jump.
+     - chgtol of 1 fC, as above. In twelve 6.5 us runs with shifted
+       maximum steps and EN times, the largest excursion of a flop node
+       from its rail with CLK steady fell from 58 mV to 4 mV. The wake
+       post script replays the measured CLK, RST_N, EN and bias_ok edges
+       into the RTL in Icarus and fails a run whose en_a, fast_a or READY
+       edge falls on another cycle or comes with the clock steady.
    * - Loop gain read -0.5 on a loop of known gain 31.25
      - Wrong closed form for the probe combination.
      - Middlebrook's combination of the voltage and current return ratios.
