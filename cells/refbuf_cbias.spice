@@ -23,7 +23,7 @@ XRN  iref vbn  vss  rhigh w=0.5u l=20u
 * DIBL moves the sinks and the tail together and the folded branch tracks.
 XMN1 sn1  iref vss  vss  sg13_lv_nmos w=1u    l=1u
 * two units, the full iref, so that its drop on the replica resistor is
-* half of the reference VGS
+* a fixed share of the reference VGS
 XMN2 sn2  iref vss  vss  sg13_lv_nmos w=2u    l=1u ng=2
 XMN5 sn5  iref vss  vss  sg13_lv_nmos w=1u    l=1u
 
@@ -41,10 +41,11 @@ XSN5 vbpf en   sn5  vss  sg13_lv_nmos w=1u    l=0.5u
 XMP1 vbp  vbp  vdda vdda sg13_lv_pmos w=2u    l=1u
 * fast-leg copy on its own diode
 XMP5 vbpf vbpf vdda vdda sg13_lv_pmos w=2u    l=1u
-* Replica of the output cascode on one rhigh segment of the reference
-* resistor. Its source sits I*R, half the reference VGS, under vdda, like
-* the folding node, so the folding source keeps about 0.2 V at every
-* corner. A long diode in strong inversion drifted by 0.2 V from 0 to 85 C.
+* Replica of the output cascode on 115 um of rhigh, three quarters of a
+* segment of the reference resistor. Its source sits I*R, about 0.38 of the
+* reference VGS, under vdda, like the folding node, so the folding source
+* keeps 0.17 to 0.29 V at every crossing. A long diode in strong inversion
+* drifted by 0.2 V from 0 to 85 C.
 XRP  vdda pc   vss  rhigh w=0.5u l=115u
 XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=2u    l=1u
 
@@ -54,8 +55,8 @@ XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=2u    l=1u
 * L of 1 um or more on every device that holds off vdda in power-down
 XMP3 vbcn vbp  vdda vdda sg13_lv_pmos w=4u    l=1u ng=2
 XMP4 vbnf vbp  vdda vdda sg13_lv_pmos w=2u    l=1u
-* replica of the mirror cascode on one rhigh segment, for about 0.2 V
-* across the mirror
+* replica of the mirror cascode on 84 um of rhigh, for about 0.2 V across
+* the mirror
 XMN3 vbcn vbcn nc   vss  sg13_lv_nmos w=4u    l=2u
 XRN3 nc   vss  vss  rhigh w=0.5u l=84u
 * fast-leg tail copy on its own diode
