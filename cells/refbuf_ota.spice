@@ -36,7 +36,7 @@ XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=18u l=1u ng=9
 * ---------------------------------------------------------------------------
 * PMOS cascodes
 * ---------------------------------------------------------------------------
-* small gate keeps the folding-node pole far out
+* 2 um long, because at hot crossings this side sets the output resistance
 XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=8u  l=2u ng=2
 XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=8u  l=2u ng=2
 
