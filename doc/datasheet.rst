@@ -82,7 +82,8 @@ bias_ok compares the I·R drop across the loop resistor with the threshold
 of a detector device fed by 0.3 of the loop current. Both sides scale as
 VGS/R, so the flag trips at a fixed fraction of the final current rather
 than at a share of whatever current flows. Section 5 gives the trip points,
-0.56 to 0.83 of the final current over the five corners in the schematic.
+0.555 to 0.822 of the final current on the rise and 0.557 to 0.770 on the
+fall over the five corners (schematic current source, run of section 5).
 
 4 Wake-up sequence
 ==================
