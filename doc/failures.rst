@@ -234,4 +234,22 @@ cause and fix. All were found in schematic runs of the benches named.
        by move shifted part of the cell.
      - Every cell is placed with move e, w, n or s by coordinates computed
        from the origin.
-
+   * - Act.b at the 0.15 um clamps of the OTA
+     - The generator moves the source and drain contacts of a finger
+       narrower than 0.30 um out by 0.03 um, so packed clamps were 0.18 um
+       apart in active.
+     - Those fingers take a half-extent of L/2 + 0.37 um.
+   * - Gate via too close to drain metal1 on short gates
+     - On gates under 0.42 um long the via pad on the gate contact came
+       within 0.16 um of the drain metal1.
+     - Only long gates get the via on the contact; short gates rise on a
+       stub to a track above.
+   * - LU.d and LU.d1 on the OTA's tie strips
+     - A strip contacted only under its supply stubs had more than 6 um of
+       active beyond a contact.
+     - Fill contacts on minimum metal1 patches between the stubs.
+   * - The project's LU.b measurement gave up on the OTA
+     - With a tie strip below and above each NMOS row, points equally far
+       from two ties took more than 200,000 cell splits to bound.
+     - A strip directly under each row's fingers, with the next strip
+       farther than the row's own. The measurement takes 0.3 s.
