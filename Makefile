@@ -66,6 +66,7 @@ test: netlist unit rules signoff
 unit: netlist
 	tclsh tests/run.tcl
 	tclsh tests/run_rules.tcl
+	tclsh tests/run_area.tcl
 
 signoff: netlist $(LAYOUTS)
 	@status=0; for config in $(CONFIGS); do \

@@ -70,6 +70,12 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 let freq = real(frequency)
 
+* Bode data for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata loop.dat tdb tph
+
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------

@@ -31,7 +31,7 @@ proc slurp {path} {
 # Rows and their limits
 # ---------------------------------------------------------------------------
 # Only the keys of [[spec]] tables that this table needs are read: name,
-# min, max, unit, samples, statistic and stretch.
+# figure, min, max, unit, samples, statistic and stretch.
 proc read_specs {path} {
     set specs {}
     set text [slurp $path]
@@ -50,7 +50,7 @@ proc read_specs {path} {
         }
         if {![dict size $current]} continue
         if {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            if {$key in {name min max unit samples statistic stretch}} {
+            if {$key in {name figure min max unit samples statistic stretch}} {
                 dict set current $key [string trim $value {"}]
             }
         }
@@ -104,6 +104,23 @@ proc limit_text {spec} {
     return $text
 }
 
+# The view of each bench's figures. Every transistor bench runs the OTA and
+# the cascode bias generator from their extracted layouts, and the blocks
+# that are not drawn yet from their schematics.
+set views [dict create \
+    wake extracted loop extracted psrr extracted offset extracted pd extracted \
+    startup extracted bias_loop extracted biasok extracted \
+    model "model, extracted" seq "model, RTL" flow "routed layout"]
+
+proc view_of {spec} {
+    global views
+    set bench [lindex [split [dict get $spec figure] .] 0]
+    if {![dict exists $views $bench]} {
+        error "no view known for the figure [dict get $spec figure]"
+    }
+    dict get $views $bench
+}
+
 proc sigma {numbers} {
     set count [llength $numbers]
     set mean [expr {[tcl::mathop::+ {*}$numbers] / double($count)}]
@@ -114,15 +131,15 @@ proc sigma {numbers} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
-set rows [list [list Row {*}$corners Limit]]
-set samples [list [list Row Samples Result Limit]]
+set rows [list [list Row View {*}$corners Limit]]
+set samples [list [list Row View Samples Result Limit]]
 foreach spec [read_specs $config] {
     set name [dict get $spec name]
     set pick [expr {[dict exists $spec min] && ![dict exists $spec max] ? "min" : "max"}]
 
     if {[dict exists $statistics $name]} {
         lassign [dict get $statistics $name] count value
-        lappend samples [list $name $count [format "sigma %.3g" $value] [limit_text $spec]]
+        lappend samples [list $name [view_of $spec] $count [format "sigma %.3g" $value] [limit_text $spec]]
         continue
     }
     if {![dict exists $values $name]} continue
@@ -133,11 +150,11 @@ foreach spec [read_specs $config] {
         } else {
             set result [format "%.3g to %.3g" [tcl::mathfunc::min {*}$numbers] [tcl::mathfunc::max {*}$numbers]]
         }
-        lappend samples [list $name [llength $numbers] $result [limit_text $spec]]
+        lappend samples [list $name [view_of $spec] [llength $numbers] $result [limit_text $spec]]
         continue
     }
 
-    set line [list $name]
+    set line [list $name [view_of $spec]]
     foreach corner $corners {
         set found [lmap pair [dict get $values $name] {
             expr {[lindex $pair 0] eq $corner ? [lindex $pair 1] : [continue]}
