@@ -67,6 +67,7 @@ unit: netlist
 	tclsh tests/run.tcl
 	tclsh tests/run_rules.tcl
 	tclsh tests/run_area.tcl
+	tclsh tests/run_flow.tcl
 
 signoff: netlist $(LAYOUTS)
 	@status=0; for config in $(CONFIGS); do \
