@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/refbuf_*.tcl))
 
 export TMPDIR := /tmp
+comma := ,
 
-.PHONY: all netlist wake layout rules crossings figures test unit signoff clean
+.PHONY: all netlist wake layout rules crossings model-params figures test unit signoff clean
 
 all: netlist wake
 
@@ -53,6 +54,22 @@ crossings: netlist $(LAYOUTS)
 	    -rst doc/crossings_wake.rst -corners $(WAKE_CROSSINGS) wake
 
 # ---------------------------------------------------------------------------
+# Model parameter sets for the sequencer bench, outside CI
+# ---------------------------------------------------------------------------
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-params: netlist $(LAYOUTS)
+	$(SIGNOFF) sim signoff/refbuf.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) \
+	    -j 3 --out build/model_params
+	for corner in $(MODEL_CORNERS); do \
+	    params=build/model_params/spec/model/$$corner/model.params; \
+	    test -s $$params || { echo "model-params: no $$params" >&2; exit 1; }; \
+	    { echo "# $$corner.params  model parameters at the $$corner corner"; \
+	      echo "# Written by model/model_bench.tcl through make model-params on $$(date -u +%Y-%m-%d)"; \
+	      cat $$params; } > model/params/$$corner.params; \
+	done
+
+# ---------------------------------------------------------------------------
 # Typical wake-up run
 # ---------------------------------------------------------------------------
 wake: netlist
@@ -77,11 +94,18 @@ signoff: netlist $(LAYOUTS)
 # ---------------------------------------------------------------------------
 # Datasheet tables and plots from the last sign-off run
 # ---------------------------------------------------------------------------
-RUN ?= signoff run of make test on $(shell date -u +%Y-%m-%d)
+RUN      ?= signoff run of make test on $(shell date -u +%Y-%m-%d)
+SPEC     := build/signoff/refbuf/spec
+FLOW_LOG := $(SPEC)/flow/tt/logs/ihp-sg13g2/refbuf_seq/base/6_report.log
 
 figures: $(LAYOUTS)
 	tclsh scripts/datasheet_figures.tcl signoff/refbuf.toml \
-	    build/signoff/refbuf/spec/values.csv doc/figures.rst "$(RUN)"
+	    $(SPEC)/values.csv doc/figures.rst "$(RUN)"
+	gnuplot -c scripts/datasheet_plots.gp $(SPEC) doc/plots "$(RUN)"
+	tclsh scripts/area_estimate.tcl cells doc/area.rst "$(RUN)" \
+	    refbuf_ota=build/signoff/refbuf_ota/report.json \
+	    refbuf_cbias=build/signoff/refbuf_cbias/report.json \
+	    refbuf_seq=$(FLOW_LOG) -- refbuf_div refbuf_ibias refbuf_park
 	for gds in $(LAYOUTS); do \
 	    $(PYTHON_EXE) scripts/layout_png.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; \
 	done

@@ -103,9 +103,39 @@ proc area::estimate {cells drawn undrawn} {
 }
 
 # ---------------------------------------------------------------------------
+# Areas of a run
+# ---------------------------------------------------------------------------
+# A drawn block's area is the figure BLOCK.area_um2 of its sign-off report;
+# the sequencer's is the standard-cell area in the stock flow's final report.
+proc area::read_area {source block} {
+    if {[string is double -strict $source]} {
+        return $source
+    }
+    if {![file readable $source]} {
+        error "area: cannot read $source"
+    }
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    if {[string match *.json $source]} {
+        package require json
+        set figures [dict get [json::json2dict $text] figures]
+        if {![dict exists $figures $block.area_um2]} {
+            error "area: $source has no figure $block.area_um2"
+        }
+        return [dict get $figures $block.area_um2]
+    }
+    if {[regexp {Design area ([0-9.]+) um\^2} $text -> value]} {
+        return $value
+    }
+    error "area: no design area in $source"
+}
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
-# tclsh scripts/area_estimate.tcl CELLS OUT.rst RUN BLOCK=AREA... -- BLOCK...
+# tclsh scripts/area_estimate.tcl CELLS OUT.rst RUN BLOCK=SOURCE... -- BLOCK...
+# SOURCE is an area in um2, a sign-off report.json or a flow report log.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 5 || "--" ni $argv} {
         puts stderr "usage: area_estimate.tcl CELLS OUT.rst RUN BLOCK=AREA... -- BLOCK..."
@@ -116,7 +146,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set drawn   [dict create]
     set logic   {}
     foreach pair [lrange $argv 3 [expr {$split - 1}]] {
-        if {![regexp {^(\w+)=([0-9.]+)$} $pair -> block value] || $value <= 0} {
+        if {![regexp {^(\w+)=(.+)$} $pair -> block source]
+                || [catch {area::read_area $source $block} value]
+                || ![string is double -strict $value] || $value <= 0} {
             puts stderr "area_estimate: bad area '$pair'"
             exit 1
         }
@@ -143,7 +175,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach row $logic {
         lassign $row block area
         set total [expr {$total + $area}]
-        lappend lines [format "%-13s  %11s %10.0f  %-44s" $block -- $area "placed and routed, core of the stock flow"]
+        lappend lines [format "%-13s  %11s %10.0f  %-44s" $block -- $area "standard cells after the stock flow"]
     }
     set rule "=============  ===========  ==========  ============================================"
     set channel [open $out w]

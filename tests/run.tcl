@@ -454,6 +454,203 @@ foreach view {rtl gate} {
     check seq_${view}_unknown [expr {[dict get $figures unknown_outputs] == 0}]
 }
 
+# ---------------------------------------------------------------------------
+# Model parameters and agreement
+# ---------------------------------------------------------------------------
+source [file join $root scripts model_measure.tcl]
+
+# 1 ns edge from 0 to 1 that crosses 0.5 at time at
+proc edge {t at} {
+    expr {min(max(($t - $at) / 1e-9 + 0.5, 0.0), 1.0)}
+}
+
+# samples every step from 0 to stop of the expression body in t
+proc sampled {step stop body} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
+        lappend times $t
+        lappend values [expr $body]
+    }
+    list $times $values
+}
+
+# first_fall
+set times {0 1 2 3 4}
+check fall_known [near [measure::first_fall $times {1.2 1.2 0 1.2 0} 0.6] 1.5 1e-12]
+check fall_after_start [near [measure::first_fall $times {1.2 1.2 0 1.2 0} 0.6 2] 3.5 1e-12]
+must_fail fall_only_rise {measure::first_fall $times {0 0 1.2 1.2 1.2} 0.6}
+
+# first_entry: a rise with tau 1 us from 2 us enters 0.1 % after tau * ln(1000)
+lassign [exponential 2e-6 1e-6 0.6 5e-9 20e-6] times values
+set expected [expr {2e-6 + 1e-6 * log(1000.0)}]
+check entry_rise [near [measure::first_entry $times $values 0.6 6e-4 1e-6] $expected 5e-9]
+lassign [exponential 2e-6 2e-6 0.6 5e-9 30e-6] times values
+check entry_double_tau [near [measure::first_entry $times $values 0.6 6e-4 1e-6] \
+    [expr {2e-6 + 2e-6 * log(1000.0)}] 5e-9]
+lassign [sampled 5e-9 20e-6 {$t < 2e-6 ? 1.2 : 0.6 + 0.6 * exp(-($t - 2e-6) / 1e-6)}] times values
+check entry_fall [near [measure::first_entry $times $values 0.6 6e-4 1e-6] $expected 5e-9]
+
+# an overshoot: the first entry on the way up, not the settling
+set times  {0 1 2 3 4 5 6}
+set values {0 0.3 0.5994 0.63 0.61 0.6 0.6}
+check entry_before_overshoot [near [measure::first_entry $times $values 0.6 6e-4 0] 2.0 1e-9]
+check entry_jump_low  [near [measure::first_entry {0 1 2} {0 0.7 0.6} 0.6 0.1 0] [expr {5.0 / 7}] 1e-9]
+check entry_jump_high [near [measure::first_entry {0 1 2} {1.2 0.5 0.6} 0.6 0.1 0] [expr {5.0 / 7}] 1e-9]
+check entry_inside_at_start [near [measure::first_entry {0 1 2 3} {0 0.6 0.6 0.6} 0.6 0.001 1.5] 1.5 1e-12]
+check entry_after_start [near [measure::first_entry {0 1 2 3 4} {0 0.6 0 0 0.6} 0.6 0.06 2] 3.9 1e-9]
+must_fail entry_never {measure::first_entry {0 1 2} {0 0.3 0.5} 0.6 0.001 0}
+must_fail entry_zero_band {measure::first_entry {0 1 2} {0 0.6 0.6} 0.6 0 0}
+
+# rise_slope: 0.3 V/us
+lassign [sampled 5e-9 5e-6 {$t < 1e-6 ? 0.0 : min(0.3e6 * ($t - 1e-6), 0.6)}] times values
+check slope_known [near [measure::rise_slope $times $values 0.12 0.36 0] 0.3e6 1e3]
+lassign [sampled 5e-9 5e-6 {$t < 1e-6 ? 0.0 : min(0.15e6 * ($t - 1e-6), 0.6)}] times values
+check slope_half [near [measure::rise_slope $times $values 0.12 0.36 0] 0.15e6 1e3]
+must_fail slope_swapped {measure::rise_slope $times $values 0.36 0.12 0}
+lassign [sampled 5e-9 5e-6 {max(0.6 - 0.3e6 * $t, 0.0)}] times values
+must_fail slope_falling {measure::rise_slope $times $values 0.12 0.36 0}
+
+# recovery_tau: kicks either way, tau 0.2 us and 0.4 us
+lassign [sampled 2e-9 6e-6 {$t < 2e-6 ? 0.6 : 0.6 - 0.01 * exp(-($t - 2e-6) / 0.2e-6)}] times values
+check tau_kick_down [near [measure::recovery_tau $times $values 0.6 1.9e-6 6e-6] 0.2e-6 2e-9]
+lassign [sampled 2e-9 6e-6 {$t < 2e-6 ? 0.6 : 0.6 + 0.01 * exp(-($t - 2e-6) / 0.4e-6)}] times values
+check tau_kick_up [near [measure::recovery_tau $times $values 0.6 1.9e-6 6e-6] 0.4e-6 2e-9]
+must_fail tau_not_recovered {measure::recovery_tau $times $values 0.6 1.9e-6 2.3e-6}
+must_fail tau_no_kick {measure::recovery_tau {0 1 2 3} {0.6 0.6 0.6 0.6} 0.6 0 3}
+
+# settled_mean
+check settled_flat [near [measure::settled_mean {0 1 2 3} {0.6 0.60005 0.6 0.60005} 1 3 1e-4] 0.600025 1e-9]
+must_fail settled_drift {measure::settled_mean {0 1 2 3} {0.6 0.601 0.602 0.603} 1 3 1e-4}
+must_fail settled_empty {measure::settled_mean {0 1 2 3} {0.6 0.6 0.6 0.6} 4 5 1e-4}
+
+# error_pct, the model above and below
+check error_above [near [measure::error_pct 3.3 3.0] 10.0 1e-9]
+check error_below [near [measure::error_pct 2.7 3.0] 10.0 1e-9]
+check error_order [near [measure::error_pct 3.0 2.7] [expr {30.0 / 2.7}] 1e-9]
+must_fail error_zero_reference {measure::error_pct 1.0 0}
+must_fail error_garbled {measure::error_pct 1.0 abc}
+
+# wake_entry_figures: en_a at 1 us, VOUT from 1.5 us at 0.3 V/us to
+# 0.6003 V, 16.5 uA: entry 2.49910 us after en_a, 0.3 mV above mid-supply
+proc entry_waveform {overshoot fast_end} {
+    set times {}
+    set columns [dict create vout {} en_a {} fast_a {} idd {}]
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 5e-9}]
+        lappend times $t
+        set ramp [expr {0.3e6 * max($t - 1.5e-6, 0.0)}]
+        set vout [expr {min($ramp, 0.6003 + $overshoot)}]
+        if {$t > 4e-6} {
+            set vout [expr {0.6003 + $overshoot * exp(-($t - 4e-6) / 0.3e-6)}]
+        }
+        dict lappend columns vout $vout
+        dict lappend columns en_a [edge $t 1e-6]
+        dict lappend columns fast_a [expr {$t > 9.5e-6 ? $fast_end : 0.0}]
+        dict lappend columns idd [expr {$t < 1e-6 ? 2.3e-9 : 16.5e-6}]
+    }
+    list $times $columns
+}
+lassign [entry_waveform 0.0 0.0] times columns
+set figures [measure::wake_entry_figures $times [dict get $columns vout] [dict get $columns en_a] \
+    [dict get $columns fast_a] [dict get $columns idd] 0.5 1.2]
+set expected [expr {(1.5e-6 + 0.6003 * 0.999 / 0.3e6 - 1e-6) * 1e6}]
+check entry_wake [near [dict get $figures wake_us] $expected 1e-4]
+check entry_settled [near [dict get $figures settled_mv] 0.3 1e-6]
+check entry_slew [near [dict get $figures slew_vus] 0.3 1e-3]
+check entry_idd [near [dict get $figures idd_on_ua] 16.5 1e-6]
+lassign [entry_waveform 0.03 0.0] times columns
+set figures [measure::wake_entry_figures $times [dict get $columns vout] [dict get $columns en_a] \
+    [dict get $columns fast_a] [dict get $columns idd] 0.5 1.2]
+check entry_wake_overshoot [near [dict get $figures wake_us] $expected 1e-4]
+lassign [entry_waveform 0.0 1.0] times columns
+must_fail entry_fast_at_end {measure::wake_entry_figures $times [dict get $columns vout] \
+    [dict get $columns en_a] [dict get $columns fast_a] [dict get $columns idd] 0.5 1.2}
+must_fail entry_no_en_a {measure::wake_entry_figures $times [dict get $columns vout] \
+    [dict get $columns fast_a] [dict get $columns fast_a] [dict get $columns idd] 0.5 1.2}
+
+# core_step_parameters on a written core_steps table: en_a crosses at 1 us,
+# the bias current ramps to 0.5 uA by 1.5 us, bias_ok rises at 1.6 us, vmid
+# has tau 0.2 us and a 20 mV bump at 4 us, VOUT slews at 0.3 V/us from
+# 2 us (0.55 us after 90 % of the current) to 0.5997 V, is kicked
+# at 16 us (tau 0.2 us), steps to 0.5999 V with fast_a at 20 us, is kicked
+# at 32 us (tau 0.15 us) and falls with tau 50 ns from 36 us. The supply
+# draws 16.5 uA, 21.5 uA with fast_a and 2.3 nA in power-down.
+proc steps_waveform {path kick_at} {
+    set text "time v(vout) v(vdda) i(Vdda) v(kick) v(en_a) v(fast_a) v(bias_ok) v(xdut.xloop.vmid) @n.xdut.xloop.xibias.xp3.nsg13_lv_pmos\[ids\]\n"
+    for {set index 0} {$index <= 10000} {incr index} {
+        set t [expr {$index * 5e-9}]
+        set on [expr {[edge $t 1e-6] - [edge $t 36e-6]}]
+        set fast [expr {[edge $t 20e-6] - [edge $t 36e-6]}]
+        set kick [expr {0.4 - 0.2 * [edge $t $kick_at] - 0.2 * [edge $t 32e-6]}]
+        set bias [expr {$t < 1e-6 || $t > 36e-6 ? 0.0 : 0.5e-6 * min(($t - 1e-6) / 0.5e-6, 1.0)}]
+        set bump [expr {abs($t - 4e-6) > 2e-6 ? 0.0 : 0.02 * exp(-((($t - 4e-6) / 0.2e-6) ** 2))}]
+        set vmid [expr {$t < 1e-6 ? 0.0 : 0.6 * (1 - exp(-($t - 1e-6) / 0.2e-6)) + $bump}]
+        if {$t < 2e-6} {
+            set vout 0.0
+        } elseif {$t < $kick_at} {
+            set vout [expr {min(0.3e6 * ($t - 2e-6), 0.5997)}]
+        } elseif {$t < 20e-6} {
+            set vout [expr {0.5997 - 0.01 * exp(-($t - $kick_at) / 0.2e-6)}]
+        } elseif {$t < 32e-6} {
+            set vout [expr {0.5999 - 0.0002 * exp(-($t - 20e-6) / 0.1e-6)}]
+        } elseif {$t < 36e-6} {
+            set vout [expr {0.5999 - 0.01 * exp(-($t - 32e-6) / 0.15e-6)}]
+        } else {
+            set vout [expr {0.5999 * exp(-($t - 36e-6) / 50e-9)}]
+        }
+        set idd [expr {$t < 1.5e-6 || $t > 36e-6 ? 2.3e-9 : ($t < 20e-6 ? 16.5e-6 : 21.5e-6)}]
+        append text [format "%.9e %.9e 1.2 %.9e %.6e %.6e %.6e %.6e %.9e %.9e\n" $t $vout \
+            [expr {-$idd}] $kick [expr {1.2 * $on}] [expr {1.2 * $fast}] [expr {1.2 * [edge $t 1.6e-6]}] $vmid $bias]
+    }
+    write_file $path $text
+}
+steps_waveform [file join $scratch steps.dat] 16e-6
+set parameters [measure::core_step_parameters [measure::read_table [file join $scratch steps.dat]] 1.2]
+foreach {name expected tolerance} {
+    T_START_US 0.45 0.002  T_DRIVE_US 0.55 0.002  KICK_MV 20 0.05
+    T_BIAS_OK_US 0.6 0.002  TAU_DIV_US 0.2 0.002
+    TAU_NORMAL_US 0.2 0.002  TAU_FAST_US 0.15 0.002  SLEW_NORMAL_VUS 0.3 0.001
+    ERROR_MV -0.3 0.001  FAST_STEP_MV 0.2 0.001  IDD_ON_UA 16.5 0.001
+    IDD_FAST_UA 5.0 0.001  IDD_PD_NA 2.3 0.001  TAU_PD_NS 50 1
+} {
+    check steps_[string tolower $name] [expr {[dict exists $parameters $name]
+        && [near [dict get $parameters $name] $expected $tolerance]}]
+}
+steps_waveform [file join $scratch steps.dat] 60e-6
+must_fail steps_no_kick {measure::core_step_parameters [measure::read_table [file join $scratch steps.dat]] 1.2}
+check case_model_steps_no_bias.dat [file exists [file join $cases model_steps_no_bias.dat]]
+must_fail steps_no_bias {measure::core_step_parameters [measure::read_table [file join $cases model_steps_no_bias.dat]] 1.2}
+
+# core_fast_parameters: 0.45 V/us, a step of step_mv held for 30 ns when
+# fast_a falls at 13 us (then tau 0.2 us), and en_a and fast_a apart
+proc fast_waveform {path fast_at step_mv} {
+    set text "time v(vout) v(en_a) v(fast_a)\n"
+    for {set index 0} {$index <= 3800} {incr index} {
+        set t [expr {$index * 5e-9}]
+        set vout [expr {min(0.45e6 * max($t - 1.5e-6, 0.0), 0.5999)}]
+        if {$t > 13.0025e-6} {
+            set vout [expr {$vout + 1e-3 * $step_mv * exp(-max($t - 13.03e-6, 0.0) / 0.2e-6)}]
+        }
+        set fast [expr {[edge $t $fast_at] - [edge $t 13e-6]}]
+        append text [format "%.9e %.9e %.6e %.6e\n" $t $vout [expr {1.2 * [edge $t 1e-6]}] [expr {1.2 * $fast}]]
+    }
+    write_file $path $text
+}
+fast_waveform [file join $scratch fast.dat] 1e-6 1.2
+set parameters [measure::core_fast_parameters [measure::read_table [file join $scratch fast.dat]] 1.2]
+check fast_slew [near [dict get $parameters SLEW_FAST_VUS] 0.45 0.001]
+check fast_off_step [near [dict get $parameters FAST_OFF_MV] 1.2 0.01]
+fast_waveform [file join $scratch fast.dat] 1e-6 -0.8
+set parameters [measure::core_fast_parameters [measure::read_table [file join $scratch fast.dat]] 1.2]
+check fast_off_step_down [near [dict get $parameters FAST_OFF_MV] -0.8 0.01]
+fast_waveform [file join $scratch fast.dat] 3e-6 1.2
+must_fail fast_apart {measure::core_fast_parameters [measure::read_table [file join $scratch fast.dat]] 1.2}
+
+check case_model_wake_garbled.dat [file exists [file join $cases model_wake_garbled.dat]]
+must_fail model_wake_garbled {measure::read_table [file join $cases model_wake_garbled.dat]}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -50,6 +50,11 @@ lassign [area::estimate $cases [dict create block_b 328.0 block_a 90.0] {}] rati
 check "larger ratio, order a b" {abs($ratio_ab - 3.0) < 1e-9}
 check "larger ratio, order b a" {abs($ratio_ba - 3.0) < 1e-9}
 
+# areas read from a sign-off report and from a flow report
+check "area from report.json" {[area::read_area [file join $cases report.json] block_a] == 90.5}
+check "area from flow report" {[area::read_area [file join $cases flow_report.txt] refbuf_seq] == 1426}
+check "area given as a number" {[area::read_area 12.5 block_a] == 12.5}
+
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
@@ -57,6 +62,9 @@ must_fail "missing file" {area::device_area [file join $cases none.spice] none}
 must_fail "missing subcircuit" {area::device_area [file join $cases block_a.spice] block_c}
 must_fail "garbled length" {area::device_area [file join $cases block_garbled.spice] block_garbled}
 must_fail "device without a width" {area::device_area [file join $cases block_no_width.spice] block_no_width}
+must_fail "figure missing from report.json" {area::read_area [file join $cases report.json] block_b}
+must_fail "flow report without an area" {area::read_area [file join $cases flow_no_area.txt] refbuf_seq}
+must_fail "missing report" {area::read_area [file join $cases none.json] block_a}
 must_fail "no drawn block" {area::estimate $cases [dict create] {block_b}}
 
 puts "area tests: $passed passed, $failed failed"
