@@ -72,6 +72,9 @@ refbuf_seq    clk rst_n en wake_cycles_0..3 bias_ok en_a fast_a ready vddd    wa
               vss
 ============  ==============================================================  =======================================================
 
+model/refbuf_core_model.sv is a real-number SystemVerilog model of
+refbuf_core with the same ports, described in section 6.
+
 The current source brings its local loop out on n1 and ng, which
 refbuf_core joins, so that the stability bench can break the loop with a
 probe. The OTA takes en and enb for the clamps on its tail, folding and
@@ -111,17 +114,21 @@ Here s is the first edge that samples bias_ok high.
 =========
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-25 at commit 2dba8a3 (``signoff run signoff/refbuf.toml`` from
-``make test``, 1264 s of wall time on 8 cores). In every bench refbuf_ota
-and refbuf_cbias are simulated from their extracted layouts (capacitance
-only) and refbuf_div, refbuf_ibias and refbuf_park from their schematics
-with estimated wire loads. The sequencer runs as kit transistor cells. A
-row that runs several settings gives its worst one at each corner. The five
-corners are those of the locked limits: tt, slow_cold (ss MOS, wcs passives,
-0 °C, 1.08 V), fast_hot (ff MOS, bcs passives, 85 °C, 1.32 V), low_current
-(ff MOS, wcs passives, 85 °C, 1.08 V) and high_current (ss MOS, bcs passives,
-0 °C, 1.08 V). In the wake runs EN rises 20 ns after a rising CLK edge, the
-phase that delays the synchroniser most.
+2026-12-25 at commit dcecb92 (``signoff run signoff/refbuf.toml`` from
+``make test``, 1098 s of wall time on 8 cores). In every transistor
+bench refbuf_ota and refbuf_cbias are simulated from their extracted
+layouts (capacitance only) and refbuf_div, refbuf_ibias and refbuf_park
+from their schematics with estimated wire loads, which the View column
+calls extracted. The sequencer runs as kit transistor cells. The model
+rows compare the real-number model with those transistors, the seq rows
+come from the RTL around the model, and the flow rows from the sequencer
+routed by the stock flow. A row that runs several settings gives its worst
+one at each corner. The five corners are those of the locked limits: tt,
+slow_cold (ss MOS, wcs passives, 0 °C, 1.08 V), fast_hot (ff MOS, bcs
+passives, 85 °C, 1.32 V), low_current (ff MOS, wcs passives, 85 °C,
+1.08 V) and high_current (ss MOS, bcs passives, 0 °C, 1.08 V). In the wake
+runs EN rises 20 ns after a rising CLK edge, the phase that delays the
+synchroniser most.
 
 .. include:: figures.rst
 
@@ -139,7 +146,158 @@ With WAKE_CYCLES = 0, VOUT settles 4.3 to 8.2 us after EN. The bias current
 spans a factor of 2.2 over the corners, and so do the OTA's bandwidth and
 slew rate.
 
-6 Layout
+The plots below are drawn by scripts/datasheet_plots.gp from the wake and
+loop benches of the same run. The wake-up runs at tt with WAKE_CYCLES = 8
+and 20 pF. The loop gain is that of the whole core at tt, broken at the
+OTA's inverting input.
+
+.. image:: plots/wake_tt.png
+
+.. image:: plots/loop_tt.png
+
+6 Real-number model
+===================
+
+model/refbuf_core_model.sv models refbuf_core for system simulation. Its
+ports are those of the core, with VDDA and VOUT as reals and the VDDA
+current as a third real output. It advances in 5 ns steps and follows the
+equations below.
+
+========================  =====================================================
+Behaviour                 Equation or event
+========================  =====================================================
+Bias start                current up T_START_US after en_a, bias_ok after
+                          T_BIAS_OK_US
+OTA start                 VOUT driven T_DRIVE_US after the current is up
+Divider                   vmid approaches 0.5·VDDA with TAU_DIV_US
+Loop                      VOUT approaches vmid + ERROR_MV (+ FAST_STEP_MV
+                          with fast_a) with TAU_NORMAL_US or TAU_FAST_US
+Slew                      at most SLEW_NORMAL_VUS or SLEW_FAST_VUS
+End of slew               vmid lifted once by KICK_MV
+Fast leg off              VOUT steps by FAST_OFF_MV when fast_a falls
+Supply current            IDD_ON_UA, plus IDD_FAST_UA with fast_a, IDD_PD_NA
+                          in power-down
+Power-down                VOUT pulled to VSS with TAU_PD_NS
+========================  =====================================================
+
+The model bench measures every parameter on the transistors of its corner
+in two short decks (benches/model), runs the model with the sequencer RTL
+in Icarus, runs the transistor wake-up at WAKE_CYCLES = 0 once more, and
+compares the time from en_a to the first entry of VOUT into ±0.1 % of its
+final value. WAKE_CYCLES = 0 is used because the time then depends on the
+model's start, divider, slew and bandwidth alone. The table below gives the
+figures of the model bench at tt in the run of section 5.
+
+==========================================  =====  ===========
+Figure                                      Model  Transistors
+==========================================  =====  ===========
+en_a to VOUT within 0.1 % (us)              3.002  3.125
+Time error (%), limit 10                    3.95
+Settled VOUT minus 0.5·VDDA (mV)            -0.28  -0.28
+Slew, 20 to 60 % of VOUT (V/us)             0.305  0.305
+Enabled VDDA current (uA)                   16.53  16.53
+==========================================  =====  ===========
+
+The settled value, slew and current agree exactly because the model takes
+them from the core decks of the same corner, and the wake-up differs from
+those decks only in what drives en_a. The parameters at tt were T_START_US
+0.524, T_DRIVE_US 0.348, T_BIAS_OK_US 0.495, TAU_DIV_US 0.185,
+TAU_NORMAL_US 0.177, TAU_FAST_US 0.136, SLEW_FAST_VUS 0.453, KICK_MV 27.3,
+FAST_OFF_MV 1.00, IDD_FAST_UA 6.08, IDD_PD_NA 2.33 and TAU_PD_NS 57.0.
+
+The model bench was also run at slow_cold and fast_hot by ``make
+model-params`` on 2026-12-25, with the same code as the run of section 5.
+The time error was 5.21 % at slow_cold (4.44 us against 4.68 us) and
+1.23 % at fast_hot (1.70 us against 1.68 us). Those runs wrote the
+parameter sets in model/params, which the sequencer bench uses. The model
+is not meant for the overshoot. Its lift of vmid gives a peak of about
+2 mV at tt, where the transistors give 21 mV.
+
+7 Sequencer verification
+========================
+
+The sequencer is verified in three ways. The seq bench runs
+rtl/refbuf_seq.sv around the model in Icarus, checks every en_a, fast_a and
+READY edge against a cycle-exact reference, and checks at every rise of
+READY that VOUT is within 0.1 % of its final value. It runs once with each
+parameter set of model/params (tt at 1.20 V, slow_cold at 1.08 V and
+fast_hot at 1.32 V). VDDD is no model parameter, because the logic supply
+changes only gate delays, which the flow's slow and fast timing covers. The
+cases are listed in the table below.
+
+==============================  ===================================================
+Case                            Check
+==============================  ===================================================
+Reset with unknown inputs       no unknown output on any clock edge after RST_N
+WAKE_CYCLES 0 to 15             edges on the planned cycles, VOUT settled at READY
+EN toggled                      before en_a, during the fast phase, before READY
+CLK stopped after EN falls      outputs clear at once and stay low, VOUT at VSS
+bias_ok late                    READY waits for the window after bias_ok
+bias_ok never                   READY stays low with en_a high
+bias_ok lost with READY high    READY falls within two cycles, then recovers
+RST_N during and after wake-up  outputs clear, next wake-up is checked
+==============================  ===================================================
+
+The same RTL testbench of tests/refbuf_seq_tb.sv also runs on the
+synthesised netlist in the unit tests. The wake bench runs the synthesised
+netlist as kit transistor cells at every corner, and its post script fails
+any edge that leaves the clock cycle that the RTL predicts.
+
+The stock OpenROAD flow takes the sequencer from RTL to a routed, filled
+layout by flow/flow_bench.tcl, with the slow and fast Liberty corners, a
+5 % derate on cells and nets and a 1 MHz clock. EN and RST_N act only
+through the asynchronous clear, bias_ok enters a two-flop synchroniser and
+WAKE_CYCLES is static while EN is high, so these inputs and the three
+outputs carry only a bound of 10 ns or a false path (flow/refbuf_seq.sdc
+gives the reason beside each). Each corner is timed alone on the routed
+design with the flow's extraction. The table below gives the results of the
+run of section 5.
+
+=================================  ======  ========
+Figure                             Value   Limit
+=================================  ======  ========
+Route and antenna violations       0       0
+Setup slack, slow corner (ns)      8.942   ≥ 0
+Hold slack, slow corner (ns)       0.322   ≥ 0
+Setup slack, fast corner (ns)      9.554   ≥ 0
+Hold slack, fast corner (ns)       0.135   ≥ 0
+=================================  ======  ========
+
+The setup slack is set by the 10 ns bounds on the ports. Paths between
+registers have about 998 ns. The same run gave seq.failures 0,
+seq.wake_cases 48 (16 settings at each of three parameter sets) and
+seq.unknown_outputs 0.
+
+The core is 100.32 by 102.06 um because the platform's power ring needs
+100 um, so the cells use 14 % of it.
+
+8 Planted faults
+================
+
+Each planted fault is a slip that a designer could make, kept as a patch in
+tests/faults that sign-off applies to a copy of the project. Every one must
+turn a passing check into a failing one. The table below gives them with
+the check that caught each in the run of section 5.
+
+====================  ================================  ===========================================
+Fault                 Slip                              Caught by
+====================  ================================  ===========================================
+startup_injector      start-up injector on the mirror   startup_parked: 29.8 us against 10 us
+                      gate instead of n1
+divider_slip          one lower divider segment drawn   function_tt: 18.74 mV against 4 mV
+                      at 260 um instead of 206 um
+ota_mirror_drain      an XMM1 finger placed in a slot   LVS of the OTA's own configuration
+                      of XMM2 in the OTA layout
+seq_ready_early       READY decoded one count early     seq_bench: 30 failures against 0
+seq_bias_window       bias_ok window of 4 cycles        seq_bench: 66 failures against 0
+                      instead of 6
+====================  ================================  ===========================================
+
+The divider slip also moves the model. On a copy with the patch applied the
+model bench at tt measured ERROR_MV of 18.74 mV against -0.28 mV,
+so the model's settled value moves with the circuit.
+
+9 Layout
 ========
 
 refbuf_ota and refbuf_cbias are drawn by short Magic Tcl scripts from the
@@ -177,24 +335,25 @@ these.
 
 The two plots are rendered from the GDS of the run by scripts/layout_png.py.
 
-7 Area
-======
+10 Area
+=======
 
-The table below gives the area of each block in the same CI run.
+refbuf_ota and refbuf_cbias are drawn, and the sequencer's cells come from
+the stock flow. refbuf_div, refbuf_ibias and refbuf_park are not drawn yet,
+so their areas are estimates by scripts/area_estimate.tcl. Each device
+counts with 0.5 um on every side, and the sum is scaled by the larger ratio
+of drawn area to device area of the two drawn blocks (5.0 for the OTA, 2.7
+for refbuf_cbias). The estimate is therefore on the high side for the
+divider, whose long rhigh strips pack more densely than the OTA's guarded
+rows. The table below gives the areas of the run of section 5.
 
-============  =================  =========================================
-Block         Area (um2)         Source
-============  =================  =========================================
-refbuf_ota    3358               drawn, figure refbuf_ota.area_um2
-refbuf_cbias  1119               drawn, figure refbuf_cbias.area_um2
-refbuf_seq    1179               cell area, Yosys statistics of synthesis
-============  =================  =========================================
+.. include:: area.rst
 
-refbuf_div, refbuf_ibias and refbuf_park are not drawn yet, so no area of
-the whole macro is given.
+The macro's estimate leaves out the spacing between the blocks and their
+guard rings.
 
-8 Crossings
-===========
+11 Crossings
+============
 
 Every block's shortest bench was run once at the 40 crossings of MOS
 corner, temperature, VDDA and passives that the specification's ranges

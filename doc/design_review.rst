@@ -66,14 +66,15 @@ that covers it.
        model, because both share the clock and the logic.
      - Compare the time from en_a to the first entry of VOUT into 0.1 %
        of its final value.
-     - model_wake row, not built yet (listed in signoff/pending)
+     - model_wake row (model bench at tt)
    * - DR7
      - medium
      - EN falls and the host stops CLK half a cycle later, so a
        synchronised EN never reaches the core and it stays on.
      - EN low clears the synchronisers, counters and outputs at once.
        Only the rise of EN is synchronised.
-     - sequencer testbench case with CLK stopped after EN falls
+     - cases with CLK stopped after EN falls in the seq bench (around the
+       model) and in the RTL and netlist testbench
    * - DR8
      - medium
      - Only WAKE_CYCLES = 8 ran on transistors, while 15 left one cycle of
@@ -105,7 +106,9 @@ that covers it.
      - The OTA's own configuration must hold UGB and phase margin on the
        extracted netlist at every corner and every load and fast setting,
        with the input-pair check and the extracted supply rejection.
-     - not built yet, listed in signoff/pending under drawn_ota
+     - ugb and pm rows at every corner, load and fast setting with the OTA
+       simulated from its extraction; psrr row; pair row of the OTA's own
+       configuration
    * - R4
      - medium
      - The plan dropped the project's own measurement of LU.b and the
@@ -113,7 +116,8 @@ that covers it.
        that codes them partly.
      - A script of this project measures both rules on each drawn block,
        with tests on known passing and failing shapes and garbled input.
-     - not built yet, listed in signoff/pending under layout_rules
+     - scripts/layout_rules.tcl on each drawn block in make test, with
+       its tests in tests/run_rules.tcl
 
 2 Review of the first cut
 =========================

@@ -253,3 +253,39 @@ cause and fix. All were found in schematic runs of the benches named.
        from two ties took more than 200,000 cell splits to bound.
      - A strip directly under each row's fingers, with the next strip
        farther than the row's own. The measurement takes 0.3 s.
+
+5 Model and sequencer benches
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model met model_wake at tt (0.5 %) only because two errors
+       cancelled, and reached 6.7 % at fast_hot
+     - The model started VOUT as soon as the bias current was up, 0.35 us
+       early at tt, and had no overshoot, so it approached the band
+       exponentially where the transistors cross it at full slew.
+     - A drive delay (T_DRIVE_US) after the current is up, and the lift
+       of vmid by the input pair's gate charge at the end of the slew
+       (KICK_MV), both measured in the core_steps deck.
+   * - Model VOUT ran away to 1.03 V
+     - The vmid lift was applied at every end of a slew, and each lift
+       started a new slew.
+     - One lift for each start of the current source.
+   * - The model had no fast-leg turn-off step
+     - FAST_STEP_MV is the settled difference with the fast leg on, about
+       0 mV, while the transient step when fast_a falls is 0.66 to 1.50 mV.
+     - A step of FAST_OFF_MV on VOUT when fast_a falls, measured in the
+       core_fast deck, which the loop then removes.
+   * - Model bench failed at slow_cold
+     - Its log check took ngspice's "singular matrix" warning at the
+       operating point for an error, although gmin stepping recovers.
+     - The pattern is dropped. A run that stops before its end time still
+       fails the bench.
+   * - Sequencer bench did not compile in Icarus 12
+     - An array initialiser that Icarus 13 accepts.
+     - Plain assignments, so the bench runs on both installs.

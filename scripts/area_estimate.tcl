@@ -169,25 +169,25 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach row $rows {
         lassign $row block devices area source
         set total [expr {$total + $area}]
-        lappend lines [format "%-13s  %11.0f %10.0f  %-44s" $block $devices $area \
+        lappend lines [format "%-13s  %11.0f  %10.0f  %-44s" $block $devices $area \
             [expr {$source eq "drawn" ? "drawn" : [format "estimated, %.1f x device area" $ratio]}]]
     }
     foreach row $logic {
         lassign $row block area
         set total [expr {$total + $area}]
-        lappend lines [format "%-13s  %11s %10.0f  %-44s" $block -- $area "standard cells after the stock flow"]
+        lappend lines [format "%-13s  %11s  %10.0f  %-44s" $block -- $area "standard cells after the stock flow"]
     }
     set rule "=============  ===========  ==========  ============================================"
     set channel [open $out w]
     puts $channel ".. Written by scripts/area_estimate.tcl from the $run."
     puts $channel ".. Do not edit by hand.\n"
     puts $channel $rule
-    puts $channel [format "%-13s  %11s %10s  %-44s" Block "Device um2" "Area um2" Source]
+    puts $channel [string trimright [format "%-13s  %11s  %10s  %-44s" Block "Device um2" "Area um2" Source]]
     puts $channel $rule
     foreach line $lines {
-        puts $channel $line
+        puts $channel [string trimright $line]
     }
-    puts $channel [format "%-13s  %11s %10.0f  %-44s" "macro" -- $total "sum, before the blocks' own spacing"]
+    puts $channel [string trimright [format "%-13s  %11s  %10.0f  %-44s" "macro" -- $total "sum, before the blocks' own spacing"]]
     puts $channel $rule
     close $channel
     puts [format "macro_area_um2 = %.0f" $total]

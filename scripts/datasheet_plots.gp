@@ -35,7 +35,7 @@ if (t_en <= 0) {
 set terminal pngcairo noenhanced size 800,720 font "DejaVu Sans,10"
 set grid
 set key top right
-note = "scripts/datasheet_plots.gp, " . run . ", transistors with extracted OTA and cascode bias"
+note = "scripts/datasheet_plots.gp, " . run . "\ntransistors with the OTA and cascode bias extracted"
 
 # ---------------------------------------------------------------------------
 # Wake-up at tt, WAKE_CYCLES = 8, 20 pF
@@ -51,12 +51,14 @@ plot wake_file using (($1 - t_en) * 1e6):2 every ::1 with lines lw 2 title "VOUT
 
 set ylabel "logic (V)"
 set yrange [-0.1:1.5]
+set key center right
 plot wake_file using (($1 - t_en) * 1e6):($11 + 0.0) every ::1 with lines lw 2 title "fast_a", \
      wake_file using (($1 - t_en) * 1e6):3 every ::1 with lines lw 2 title "READY"
 
 set xlabel "time after EN (us)"
 # The edges of en_a and fast_a draw spikes of up to 100 uA, which the
 # range cuts off to show the enabled current.
+set key top right
 set ylabel "I(VDDA) (uA)"
 set yrange [0:40]
 plot wake_file using (($1 - t_en) * 1e6):(-$5 * 1e6) every ::1 with lines lw 1 title "VDDA current"
@@ -68,7 +70,7 @@ unset multiplot
 set output out . "/loop_tt.png"
 set multiplot layout 2,1 title "Loop gain and phase at tt, fast leg off unless noted\n" . note
 set logscale x
-set format x "10^{%T}"
+set format x "1e%T"
 set xrange [1:1e8]
 unset xlabel
 

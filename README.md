@@ -13,7 +13,9 @@ power-down every node is parked at a rail.
 
 All circuits are hand-written SPICE on sg13_lv devices, rhigh and cap_cmim
 of the PDK, and the sequencer is synthesisable SystemVerilog mapped onto
-sg13g2_stdcell. Its figures are in [the datasheet](doc/datasheet.rst).
+sg13g2_stdcell. A real-number SystemVerilog model of the analog core, whose
+parameters are measured on the transistors, serves system simulation. The
+figures are in [the datasheet](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -33,12 +35,15 @@ sg13g2_stdcell. Its figures are in [the datasheet](doc/datasheet.rst).
 ## 2 Results
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-25 at commit 2dba8a3 (`signoff run` on every configuration from
+2026-12-25 at commit dcecb92 (`signoff run` on every configuration from
 `make test`). The OTA and the cascode bias generator are simulated from
 their extracted layouts and the other analog blocks from their schematics,
-with the sequencer as kit transistor cells. Each figure is the worst over
-the five corners of signoff/refbuf.limits.toml and every setting that its
-row runs, unless the row names one corner.
+with the sequencer as kit transistor cells. The model row compares the
+real-number model with those transistors, the sequencer bench runs the RTL
+around the model, and the flow rows come from the sequencer routed by the
+stock OpenROAD flow. Each figure is the worst over the five corners of
+signoff/refbuf.limits.toml and every setting that its row runs, unless the
+row names one corner.
 
 | Figure | Limit | Worst | Where |
 |--------|-------|-------|-------|
@@ -65,19 +70,23 @@ row runs, unless the row names one corner.
 | Current source loop phase margin | at least 45° | 94.8° | slow_cold |
 | Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.55 to 0.82 | low_current, slow_cold |
 | Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.56 to 0.77 | low_current, slow_cold |
+| Model against transistors, en_a to VOUT within 0.1 % | at most 10 % | 3.95 % | tt |
+| Sequencer bench failures, RTL around the model | 0 | 0 | 48 wake cases |
+| Unknown sequencer outputs after reset in Icarus | 0 | 0 | |
+| Route and antenna violations of the routed sequencer | 0 | 0 | |
+| Setup slack of the sequencer, 5 % derate | at least 0 ns | 8.94 ns | slow corner |
+| Hold slack of the sequencer, 5 % derate | at least 0 ns | 0.135 ns | fast corner |
 
-Both drawn blocks pass the kit's DRC deck, LVS and the project's own
-measurement of LU.b and the wide-metal spacing, and their configurations
-end with SIGNOFF PASS. The datasheet gives every row at each corner, the
-layouts and their areas, and the crossings of the supply and temperature
-ranges beyond the five corners are kept in Reference buffer results at
-crossings.
-
-Nine rows are not measured yet: the real-number model, the sequencer bench
-around it and the OpenROAD flow of the sequencer. They stand in
-signoff/pending with their reasons, as do the two planted faults that wait
-for them. `signoff run signoff/refbuf.toml` therefore ends with SIGNOFF
-OPEN.
+Every configuration ends with SIGNOFF PASS: signoff/refbuf.toml, with
+every row above and its four planted faults caught, and the drawn OTA and
+cascode bias generator, each with DRC and LVS (the OTA's with a planted
+layout fault caught), beside the project's own measurement of LU.b and the
+wide-metal spacing. The enabled current misses
+its 15 uA stretch target, which gates nothing and stands in signoff/pending
+with its reason. The datasheet gives every row at each corner with its
+view, the model, the sequencer's verification, the layouts, the areas and
+the crossings of the supply and temperature ranges beyond the five
+corners, which are kept in Reference buffer results at crossings.
 
 ## 3 Use
 
@@ -86,13 +95,15 @@ OPEN.
 | `make`           | synthesises the sequencer into build/syn/refbuf_seq.spice and runs the wake bench at the typical corner |
 | `make layout`    | runs the Magic Tcl scripts in layout/ and writes build/layout/refbuf_ota.gds and refbuf_cbias.gds |
 | `make rules`     | measures LU.b and the wide-metal spacing on each drawn block with scripts/layout_rules.tcl |
-| `make test`      | runs the unit tests (waveform measurements, edge check, rule measurement, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/ |
+| `make test`      | runs the unit tests (waveform and model measurements, edge check, rule measurement, area estimate, flow report reading, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/, which includes the model, seq and flow benches |
 | `make crossings` | runs every short bench at the 40 crossings and the wake bench at eight of them, outside CI, and writes the tables in doc/ |
-| `make figures`   | writes the datasheet's per-corner table and the layout plots from the last `signoff run` |
+| `make model-params` | runs the model bench at tt, slow_cold and fast_hot, outside CI, and writes the parameter sets in model/params that the seq bench uses |
+| `make figures`   | writes the datasheet's per-corner table, area table, wake-up and loop plots and layout plots from the last `signoff run` |
 
 The project needs ngspice, Yosys with read_slang, Icarus Verilog, Magic,
-tclsh with tcllib, a Python with the klayout module in `$PYTHON_EXE`, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and two checks. The first is the `signoff`
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh with tcllib, a
+Python with the klayout module in `$PYTHON_EXE`, the IHP SG13G2 PDK under
+`$PDK_ROOT`, gnuplot for `make figures`, and two checks. The first is the `signoff`
 sign-off command: only a last line of SIGNOFF PASS from `signoff run` is
 signed off, and SIGNOFF OPEN means that every failing item stands in
 signoff/pending with its reason. The second is the project's own
@@ -107,10 +118,12 @@ in part. Its last lines give the violations of each rule, and it exits with
 |------------|----------|
 | cells/     | one SPICE subcircuit per analog block, refbuf_core and the macro refbuf |
 | rtl/       | refbuf_seq.sv, the wake-up sequencer |
+| model/     | real-number SystemVerilog model of the core, its parameter bench and parameter sets |
 | syn/       | Yosys Tcl script that maps the sequencer onto sg13g2_stdcell |
-| benches/   | ngspice decks, one per bench of signoff/refbuf.toml |
+| flow/      | stock OpenROAD flow settings, constraints and bench script of the sequencer |
+| benches/   | ngspice decks, one per bench of signoff/refbuf.toml, the model's decks and the sequencer bench around the model |
 | layout/    | Magic Tcl scripts of the drawn OTA and cascode bias generator |
-| scripts/   | Tcl measurements of the wake bench, the layout-rule measurement, crossing and datasheet scripts |
+| scripts/   | Tcl measurements of the wake and model benches, the layout-rule measurement, area estimate, crossing and datasheet scripts |
 | signoff/   | sign-off configuration, locked limits copy and the pending list |
 | tests/     | unit tests, sequencer testbench, planted faults, test cases |
 | doc/       | datasheet, design review, design failures, crossings, plots |
@@ -119,7 +132,6 @@ in part. Its last lines give the violations of each rule, and it exits with
 
 `.ci/run` checks the tools, installs the Debian packages that it needs and
 runs `make test`. It prints signoff/pending first. On this machine (8
-cores) the whole run took 1264 s of wall time in the fresh-clone run of
-2026-12-25 that made the figures above. It ends with SIGNOFF OPEN for
-signoff/refbuf.toml, SIGNOFF PASS for the two drawn blocks and exit
-status 0.
+cores) the whole run took 1098 s of wall time in the fresh-clone run of
+2026-12-25 that made the figures above. It ends with SIGNOFF PASS for
+signoff/refbuf.toml and for the two drawn blocks, and exit status 0.
