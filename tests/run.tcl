@@ -2,44 +2,13 @@
 # run.tcl  unit tests of the waveform measurements
 # ---------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts edges.tcl]
 
-set passed 0
-set failed 0
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     refbuf_unit_[pid]]
 file mkdir $scratch
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc must_fail {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: no error raised"
-    }
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # ---------------------------------------------------------------------------
 # Known waveforms

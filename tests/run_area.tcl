@@ -2,31 +2,9 @@
 # run_area.tcl  unit tests of the macro area estimate
 # ---------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
 source [file join $root scripts area_estimate.tcl]
 set cases [file join $root tests cases area]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc must_fail {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: no error raised"
-    }
-}
 
 # ---------------------------------------------------------------------------
 # Known answers

@@ -2,34 +2,8 @@
 # run_flow.tcl  unit tests of the flow report readers
 # ---------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
 source [file join $root flow flow_reports.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc must_fail {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: no error raised"
-    }
-}
 
 # A missing case file stops the run, so that no must_fail passes on it.
 proc case {name} {
