@@ -72,8 +72,12 @@ model-params: netlist $(LAYOUTS)
 # ---------------------------------------------------------------------------
 # Typical wake-up run
 # ---------------------------------------------------------------------------
-wake: netlist
-	$(SIGNOFF) sim signoff/refbuf.toml wake --corner tt
+# One wake-up of the macro at its default settings. Every --at fixes one
+# parameter, so the rows of the wake bench collapse onto a single run.
+WAKE_AT := --at wake_cycles=8 --at cload=20p --at vdd=1.2
+
+wake: netlist $(LAYOUTS)
+	$(SIGNOFF) sim signoff/refbuf.toml wake --corner tt $(WAKE_AT)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -99,6 +103,7 @@ SPEC     := build/signoff/refbuf/spec
 FLOW_LOG := $(SPEC)/flow/tt/logs/ihp-sg13g2/refbuf_seq/base/6_report.log
 
 figures: $(LAYOUTS)
+	@test -s $(SPEC)/values.csv || { echo "figures: no $(SPEC)/values.csv; run make test first" >&2; exit 1; }
 	tclsh scripts/datasheet_figures.tcl signoff/refbuf.toml \
 	    $(SPEC)/values.csv doc/figures.rst "$(RUN)"
 	gnuplot -c scripts/datasheet_plots.gp $(SPEC) doc/plots "$(RUN)"
