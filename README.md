@@ -92,7 +92,7 @@ corners, which are kept in Reference buffer results at crossings.
 
 | Command          | What it does |
 |------------------|--------------|
-| `make`           | synthesises the sequencer into build/syn/refbuf_seq.spice and runs the wake bench at the typical corner |
+| `make`           | synthesises the sequencer into build/syn/refbuf_seq.spice, draws the OTA and the cascode bias generator, and runs one wake-up of the macro at the typical corner (WAKE_CYCLES = 8, 20 pF) |
 | `make layout`    | runs the Magic Tcl scripts in layout/ and writes build/layout/refbuf_ota.gds and refbuf_cbias.gds |
 | `make rules`     | measures LU.b and the wide-metal spacing on each drawn block with scripts/layout_rules.tcl |
 | `make test`      | runs the unit tests (waveform and model measurements, edge check, rule measurement, area estimate, flow report reading, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/, which includes the model, seq and flow benches |
@@ -131,7 +131,8 @@ in part. Its last lines give the violations of each rule, and it exits with
 ## 5 Continuous integration
 
 `.ci/run` checks the tools, installs the Debian packages that it needs and
-runs `make test`. It prints signoff/pending first. On this machine (8
+runs `make test`. Beside it, `make` runs on a clean clone of the same commit,
+so that the README's first command is tried as a new user would type it. It prints signoff/pending first. On this machine (8
 cores) the whole run took 1098 s of wall time in the fresh-clone run of
 2026-12-25 that made the figures above. It ends with SIGNOFF PASS for
 signoff/refbuf.toml and for the two drawn blocks, and exit status 0.
