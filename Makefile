@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/refbuf_*
 export TMPDIR := /tmp
 comma := ,
 
-.PHONY: all netlist wake layout rules crossings model-params figures test unit signoff clean
+.PHONY: all netlist wake layout rules crossings mismatch model-params figures test unit signoff clean
 
 all: netlist wake
 
@@ -54,6 +54,21 @@ crossings: netlist $(LAYOUTS)
 	    -rst doc/crossings_wake.rst -corners $(WAKE_CROSSINGS) wake
 
 # ---------------------------------------------------------------------------
+# Offset tails over many mismatch samples, outside CI
+# ---------------------------------------------------------------------------
+# SAMPLES=10 gives a short trial of the target.
+SAMPLES          ?= 300
+MISMATCH_CORNERS := tt,low_current
+MISMATCH_RUN     ?= run of signoff sim signoff/refbuf.toml offset --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) (make mismatch) on $(shell date -u +%Y-%m-%d) at commit $(shell git rev-parse --short HEAD)
+
+mismatch: netlist $(LAYOUTS)
+	@status=0; \
+	$(SIGNOFF) sim signoff/refbuf.toml offset --corner $(MISMATCH_CORNERS) \
+	    --samples $(SAMPLES) -j 3 --out build/mismatch || status=1; \
+	tclsh scripts/mismatch_table.tcl build/mismatch/spec doc/mismatch.rst "$(MISMATCH_RUN)" || status=1; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
 # Model parameter sets for the sequencer bench, outside CI
 # ---------------------------------------------------------------------------
 MODEL_CORNERS := tt slow_cold fast_hot
@@ -82,6 +97,8 @@ test: netlist unit rules signoff
 
 unit: netlist
 	tclsh tests/run.tcl
+	tclsh tests/run_core.tcl
+	tclsh tests/run_mismatch.tcl
 	tclsh tests/run_rules.tcl
 	tclsh tests/run_area.tcl
 	tclsh tests/run_flow.tcl
