@@ -4,9 +4,11 @@ refbuf core wake-up on the sequencer's clock cycles
 * ---------------------------------------------------------------------------
 .include $ROOT/cells/refbuf_core.spice
 
-* Same solver settings as benches/wake.sp, so that both decks take the same
-* time steps through the analog wake-up.
-.options klu chgtol=1e-15
+* KLU as in benches/wake.sp. chgtol keeps its default, because the only flop
+* here is the load on bias_ok and its output goes nowhere. Lowering it as
+* benches/wake.sp does costs 25 % more CPU and moved no figure by more than
+* 0.2 ns or 0.005 mV at tt.
+.options klu
 
 .param wake_cycles = 8
 .param cload       = 20p
