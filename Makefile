@@ -56,15 +56,16 @@ crossings: netlist $(LAYOUTS)
 # ---------------------------------------------------------------------------
 # Offset tails over many mismatch samples, outside CI
 # ---------------------------------------------------------------------------
-# SAMPLES=10 gives a short trial of the target.
+# SAMPLES=10 gives a short trial of the target, JOBS the parallel runs.
 SAMPLES          ?= 300
+JOBS             ?= 3
 MISMATCH_CORNERS := tt,low_current
-MISMATCH_RUN     ?= run of signoff sim signoff/refbuf.toml offset --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) (make mismatch) on $(shell date -u +%Y-%m-%d) at commit $(shell git rev-parse --short HEAD)
+MISMATCH_RUN     ?= signoff sim signoff/refbuf.toml offset --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) (make mismatch) on $(shell date -u +%Y-%m-%d) at commit $(shell git describe --always --dirty)
 
 mismatch: netlist $(LAYOUTS)
 	@status=0; \
 	$(SIGNOFF) sim signoff/refbuf.toml offset --corner $(MISMATCH_CORNERS) \
-	    --samples $(SAMPLES) -j 3 --out build/mismatch || status=1; \
+	    --samples $(SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
 	tclsh scripts/mismatch_table.tcl build/mismatch/spec doc/mismatch.rst "$(MISMATCH_RUN)" || status=1; \
 	exit $$status
 

@@ -299,7 +299,7 @@ proc mismatch::write {spec out_path run} {
     }
 
     set title "Reference buffer output error over mismatch samples"
-    set text ".. Written by scripts/mismatch_table.tcl (make mismatch) from the run\n"
+    set text ".. Written by scripts/mismatch_table.tcl from the run of\n"
     append text ".. $run.\n.. Do not edit by hand.\n\n"
     append text "[string repeat = [string length $title]]\n$title\n[string repeat = [string length $title]]\n\n"
 

@@ -56,7 +56,7 @@ set out [file join $scratch mismatch.rst]
 file delete $out
 check write_good [expr {![catch {mismatch::write $good $out "test run"} count] && $count == 0}]
 set text [expr {[file exists $out] ? [mismatch::slurp $out] : ""}]
-check text_names_run [string match "*from the run\n.. test run.*" $text]
+check text_names_run [string match "*from the run of\n.. test run.*" $text]
 check text_tt_row [regexp -line {^tt +4 +0 +-1\.500 +5\.260 +-9\.000 +3\.000 +1$} $text]
 check text_low_row [regexp -line {^low_current +3 +0 +0\.167 +2\.021 +-2\.000 +2\.000 +0$} $text]
 check text_outside [regexp -line {^tt +4 +-9\.000$} $text]

@@ -95,8 +95,9 @@ corners, which are kept in Reference buffer results at crossings.
 | `make`           | synthesises the sequencer into build/syn/refbuf_seq.spice and runs the wake bench at the typical corner |
 | `make layout`    | runs the Magic Tcl scripts in layout/ and writes build/layout/refbuf_ota.gds and refbuf_cbias.gds |
 | `make rules`     | measures LU.b and the wide-metal spacing on each drawn block with scripts/layout_rules.tcl |
-| `make test`      | runs the unit tests (waveform and model measurements, edge check, rule measurement, area estimate, flow report reading, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/, which includes the model, seq and flow benches |
+| `make test`      | runs the unit tests (waveform and model measurements, core wake READY, mismatch table, edge check, rule measurement, area estimate, flow report reading, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/, which includes the model, seq and flow benches |
 | `make crossings` | runs every short bench at the 40 crossings and the wake bench at eight of them, outside CI, and writes the tables in doc/ |
+| `make mismatch`  | runs the offset bench over 300 mismatch samples at tt and low_current, outside CI, and writes doc/mismatch.rst with scripts/mismatch_table.tcl (`SAMPLES=10` for a short trial, `JOBS` parallel runs, 3 by default) |
 | `make model-params` | runs the model bench at tt, slow_cold and fast_hot, outside CI, and writes the parameter sets in model/params that the seq bench uses |
 | `make figures`   | writes the datasheet's per-corner table, area table, wake-up and loop plots and layout plots from the last `signoff run` |
 
@@ -123,7 +124,7 @@ in part. Its last lines give the violations of each rule, and it exits with
 | flow/      | stock OpenROAD flow settings, constraints and bench script of the sequencer |
 | benches/   | ngspice decks, one per bench of signoff/refbuf.toml, the model's decks and the sequencer bench around the model |
 | layout/    | Magic Tcl scripts of the drawn OTA and cascode bias generator |
-| scripts/   | Tcl measurements of the wake and model benches, the layout-rule measurement, area estimate, crossing and datasheet scripts |
+| scripts/   | Tcl measurements of the wake, core wake and model benches, the mismatch table, the layout-rule measurement, area estimate, crossing and datasheet scripts |
 | signoff/   | sign-off configuration, locked limits copy and the pending list |
 | tests/     | unit tests, sequencer testbench, planted faults, test cases |
 | doc/       | datasheet, design review, design failures, crossings, plots |
