@@ -146,6 +146,43 @@ With WAKE_CYCLES = 0, VOUT settles 4.3 to 8.2 us after EN. The bias current
 spans a factor of 2.2 over the corners, and so do the OTA's bandwidth and
 slew rate.
 
+The rows at 5 and 30 pF and the wake-up rows over mismatch run on the
+analog core alone (benches/wake_core.sp), because a whole-macro wake run
+takes several CPU minutes and a core run 40 to 65 s. That deck drives en_a
+and fast_a through kit buffers on VDDD at the CLK edges that the RTL gives
+for the same EN, and places READY at the edge on which the RTL, replaying
+the measured bias_ok, raises it, 0.235 ns later as in the macro. The table
+below compares both decks at tt with 20 pF, from ``signoff sim
+signoff/refbuf.toml wake --corner tt --at wake_cycles=0,15`` at commit
+cd13a4e and ``signoff sim signoff/refbuf.toml wake_core --corner tt
+--samples 0 --at cload=20p --at wake_cycles=0,15`` at commit ea98f85, with
+the OTA and cascode bias generator extracted in both. The core deck gives
+every time within 1 ns of the macro's and the overshoot within 0.002
+percentage points.
+
+===============  ===========  ===========  ========  ==========
+Figure           WAKE_CYCLES  Whole macro  Core      Difference
+===============  ===========  ===========  ========  ==========
+settle_us        0            6.18719      6.18755   +0.36 ns
+ready_us         0            9.98437      9.98431   −0.06 ns
+ready_margin_us  0            3.79718      3.79676   −0.42 ns
+overshoot_pct    0            3.5541       3.55523   +0.0011
+settle_us        15           17.0888      17.0885   −0.3 ns
+ready_us         15           18.9844      18.9843   −0.1 ns
+ready_margin_us  15           1.89559      1.89577   +0.18 ns
+overshoot_pct    15           5.07379      5.07508   +0.0013
+===============  ===========  ===========  ========  ==========
+
+In the core run of all five corners at commit 1a77bd8 (``signoff sim
+signoff/refbuf.toml wake_core``, OTA and cascode bias extracted), settling
+takes at most 17.48 us (fast_hot, 30 pF, WAKE_CYCLES = 15), and the READY
+margin is least at slow_cold with 30 pF and WAKE_CYCLES = 0, where READY
+rises only 0.069 us after VOUT has settled. The overshoot at 5 pF misses
+its 10 % row, with 12.58 % at high_current (WAKE_CYCLES = 15), 11.26 % at
+slow_cold (15) and 11.14 % at high_current (0). Over 30 mismatch samples at
+tt with WAKE_CYCLES = 0 and 20 pF, settling takes 5.70 to 8.21 us and the
+READY margin is at least 1.78 us (seed 28).
+
 The plots below are drawn by scripts/datasheet_plots.gp from the wake and
 loop benches of the same run. The wake-up runs at tt with WAKE_CYCLES = 8
 and 20 pF. The loop gain is that of the whole core at tt, broken at the
