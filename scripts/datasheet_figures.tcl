@@ -108,7 +108,7 @@ proc limit_text {spec} {
 # the cascode bias generator from their extracted layouts, and the blocks
 # that are not drawn yet from their schematics.
 set views [dict create \
-    wake extracted loop extracted psrr extracted offset extracted pd extracted \
+    wake extracted wake_core extracted loop extracted psrr extracted offset extracted pd extracted \
     startup extracted bias_loop extracted biasok extracted \
     model "model, extracted" seq "model, RTL" flow "routed layout"]
 
