@@ -5,9 +5,9 @@ refbuf core wake-up on the sequencer's clock cycles
 .include $ROOT/cells/refbuf_core.spice
 
 * KLU as in benches/wake.sp. chgtol keeps its default, because the only flop
-* here is the load on bias_ok and its output goes nowhere. Lowering it as
-* benches/wake.sp does costs 25 % more CPU and moved no figure by more than
-* 0.2 ns or 0.005 mV at tt.
+* here is the load on bias_ok and its output goes nowhere. Over the 50 runs
+* of the rows, lowering it as benches/wake.sp does took a third more CPU and
+* moved no time by more than 1.5 ns and no overshoot by more than 0.041 %.
 .options klu
 
 .param wake_cycles = 8
