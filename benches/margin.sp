@@ -43,21 +43,27 @@ set num_threads=1
 set always = ( xota.xm1.nsg13_lv_nmos xota.xm2.nsg13_lv_nmos
 + xota.xmt.nsg13_lv_nmos xota.xmf1.nsg13_lv_pmos xota.xmf2.nsg13_lv_pmos
 + xota.xmc1.nsg13_lv_pmos xota.xmc2.nsg13_lv_pmos
-+ xota.xmn1.nsg13_lv_nmos xota.xmn2.nsg13_lv_nmos
-+ xota.xmm1.nsg13_lv_nmos xota.xmm2.nsg13_lv_nmos
-+ xcbias.xmn0.nsg13_lv_nmos xcbias.xmn1.nsg13_lv_nmos
-+ xcbias.xmn2.nsg13_lv_nmos xcbias.xmn5.nsg13_lv_nmos
++ xota.xmn2.nsg13_lv_nmos xota.xmm2.nsg13_lv_nmos
++ xcbias.xmn1.nsg13_lv_nmos xcbias.xmn2.nsg13_lv_nmos
++ xcbias.xmn5.nsg13_lv_nmos xcbias.xmp3.nsg13_lv_pmos
++ xcbias.xmp4.nsg13_lv_pmos )
+* Diodes are printed but left out of the figure. Their VDS equals VGS, so
+* they cannot leave saturation, while PSP's weak-inversion VDSAT of about
+* 4 kT/q leaves them a few mV of nominal margin when hot.
+set diodes = ( xota.xmm1.nsg13_lv_nmos xcbias.xmn0.nsg13_lv_nmos
 + xcbias.xmn3.nsg13_lv_nmos xcbias.xmn4.nsg13_lv_nmos
 + xcbias.xmp1.nsg13_lv_pmos xcbias.xmp5.nsg13_lv_pmos
-+ xcbias.xmp2.nsg13_lv_pmos xcbias.xmp3.nsg13_lv_pmos
-+ xcbias.xmp4.nsg13_lv_pmos )
++ xcbias.xmp2.nsg13_lv_pmos )
 set fast_only = ( xota.xmtf.nsg13_lv_nmos
 + xota.xmff1.nsg13_lv_pmos xota.xmff2.nsg13_lv_pmos )
 set pre = @n.xdut.xloop.
 set margin_parameter = [vsat]
 set current_parameter = [ids]
+set vds_parameter = [vds]
+set vdsat_parameter = [vdss]
 
 let smallest = 1
+let branch_smallest = 1
 set worst = none
 set worst_mode = none
 set bias_on = 1
@@ -83,12 +89,39 @@ foreach fast 0 1
   foreach item $devices
     let margin_mv = $pre$item$margin_parameter*1e3
     let current_ua = abs($pre$item$current_parameter)*1e6
-    echo "margin fast $fast $item $&margin_mv mV at $&current_ua uA"
+    let vds_mv = abs($pre$item$vds_parameter)*1e3
+    let vdsat_mv = abs($pre$item$vdsat_parameter)*1e3
+    echo "margin fast $fast $item $&margin_mv mV, vds $&vds_mv vdsat $&vdsat_mv mV at $&current_ua uA"
     if margin_mv lt smallest*1e3
       let smallest = margin_mv/1e3
       set worst = $item
       set worst_mode = $fast
     end
+  end
+
+  * folded branch over its folding source, both sides
+  let source1 = abs(@n.xdut.xloop.xota.xmf1.nsg13_lv_pmos[ids])
+  let source2 = abs(@n.xdut.xloop.xota.xmf2.nsg13_lv_pmos[ids])
+  if $fast = 1
+    let source1 = source1 + abs(@n.xdut.xloop.xota.xmff1.nsg13_lv_pmos[ids])
+    let source2 = source2 + abs(@n.xdut.xloop.xota.xmff2.nsg13_lv_pmos[ids])
+  end
+  let share1 = abs(@n.xdut.xloop.xota.xmc1.nsg13_lv_pmos[ids])/source1
+  let share2 = abs(@n.xdut.xloop.xota.xmc2.nsg13_lv_pmos[ids])/source2
+  let share1_pct = share1*100
+  let share2_pct = share2*100
+  echo "margin fast $fast branch share $&share1_pct and $&share2_pct %"
+  if share1 lt branch_smallest
+    let branch_smallest = share1
+  end
+  if share2 lt branch_smallest
+    let branch_smallest = share2
+  end
+
+  foreach item $diodes
+    let margin_mv = $pre$item$margin_parameter*1e3
+    let current_ua = abs($pre$item$current_parameter)*1e6
+    echo "margin fast $fast diode $item $&margin_mv mV at $&current_ua uA"
   end
 end
 
@@ -99,6 +132,8 @@ if $bias_on = 1
   let sat_mv = smallest*1e3
   echo "margin: smallest is $worst with the fast leg at $worst_mode"
   echo "sat_mv = $&sat_mv"
+  let branch_pct = branch_smallest*100
+  echo "branch_pct = $&branch_pct"
 end
 .endc
 .end

@@ -49,7 +49,7 @@ set devices = ( div xdiv.xmsw.nsg13_lv_pmos
 + fold xota.xmf1.nsg13_lv_pmos xota.xmf2.nsg13_lv_pmos
 + xota.xmff1.nsg13_lv_pmos xota.xmff2.nsg13_lv_pmos
 + pcas xota.xmc1.nsg13_lv_pmos xota.xmc2.nsg13_lv_pmos
-+ ncas xota.xmn1.nsg13_lv_nmos xota.xmn2.nsg13_lv_nmos
++ ncas xota.xmn2.nsg13_lv_nmos
 + mirror xota.xmm1.nsg13_lv_nmos xota.xmm2.nsg13_lv_nmos
 + cbias xcbias.xmn0.nsg13_lv_nmos xcbias.xmn1.nsg13_lv_nmos
 + xcbias.xmn2.nsg13_lv_nmos xcbias.xmn5.nsg13_lv_nmos

@@ -9,14 +9,14 @@
 * Input pair
 * ---------------------------------------------------------------------------
 * 48 um2 of gate each for matching, W/L of 48 keeps it in weak inversion
-XM1   fold1 vp   tail  vss  sg13_lv_nmos w=48u l=1u ng=8
-XM2   fold2 vn   tail  vss  sg13_lv_nmos w=48u l=1u ng=8
+XM1   fold1 vp   tail  vss  sg13_lv_nmos w=192u l=2u ng=24
+XM2   fold2 vn   tail  vss  sg13_lv_nmos w=192u l=2u ng=24
 
 * ---------------------------------------------------------------------------
 * Tail
 * ---------------------------------------------------------------------------
 * 36 units of the reference finger, 10 uA at tt
-XMT   tail  vbn  vss   vss  sg13_lv_nmos w=36u l=1u ng=36
+XMT   tail  vbn  vss   vss  sg13_lv_nmos w=128u l=1u ng=64
 * Fast leg at half of the normal currents. When it turns off, every inner
 * node steps and VOUT moves by about 1 mV, half of what a full second leg
 * gave in the schematic. Fewer fingers than half the main tail because vbnf
@@ -28,17 +28,17 @@ XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=12u l=1u ng=12
 * Folding sources
 * ---------------------------------------------------------------------------
 * 18 units, tail/2 plus a 1.7 uA branch at tt
-XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
-XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=36u l=1u ng=18
-XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=18u l=1u ng=9
-XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=18u l=1u ng=9
+XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=54u l=10u ng=27
+XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=54u l=10u ng=27
+XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=28u l=10u ng=14
+XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=28u l=10u ng=14
 
 * ---------------------------------------------------------------------------
 * PMOS cascodes
 * ---------------------------------------------------------------------------
 * 2 um long, because at hot crossings this side sets the output resistance
-XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=8u  l=2u ng=2
-XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=8u  l=2u ng=2
+XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=32u l=2u ng=8
+XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=32u l=2u ng=8
 
 * ---------------------------------------------------------------------------
 * Slew clamps
@@ -56,11 +56,10 @@ XCL2  en    vbp  fold2 vss  sg13_lv_nmos w=3u  l=0.3u
 * NMOS cascode mirror
 * ---------------------------------------------------------------------------
 * 2 um length, because NMOS output resistance is poor in weak inversion
-XMN1  mir   vbcn src1  vss  sg13_lv_nmos w=8u  l=2u ng=2
-XMN2  vout  vbcn src2  vss  sg13_lv_nmos w=8u  l=2u ng=2
+XMN2  vout  vbcn src2  vss  sg13_lv_nmos w=32u l=2u ng=8
 * long for output resistance, W/L below 1 lifts VGS for the wide-swing window
-XMM1  src1  mir  vss   vss  sg13_lv_nmos w=2u  l=3u ng=2
-XMM2  src2  mir  vss   vss  sg13_lv_nmos w=2u  l=3u ng=2
+XMM1  mir   mir  vss   vss  sg13_lv_nmos w=6u l=8u ng=3
+XMM2  src2  mir  vss   vss  sg13_lv_nmos w=6u l=8u ng=3
 
 * ---------------------------------------------------------------------------
 * Fast-leg gate switches
@@ -80,7 +79,6 @@ XKT   tail  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 XKF1  fold1 enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 XKF2  fold2 enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 XKM   mir   enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
-XKS1  src1  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 XKS2  src2  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 
 .ends refbuf_ota
