@@ -9,7 +9,8 @@
 * ---------------------------------------------------------------------------
 * Reference
 * ---------------------------------------------------------------------------
-* two 1 um fingers, the unit of the tail and the sinks
+* four 2 um fingers, the unit of the tail and the sinks. Its mismatch sets
+* the tail current, and with it the bandwidth.
 XMN0 iref iref vss  vss  sg13_lv_nmos w=8u    l=1u ng=4
 
 * The tail line is fed through a resistor, so the tail gate and its
@@ -19,11 +20,11 @@ XRN  iref vbn  vss  rhigh w=0.5u l=20u
 * ---------------------------------------------------------------------------
 * Sinks
 * ---------------------------------------------------------------------------
-* One finger each at about 0.6 V of drain, like the tail at its 0.4 V, so
+* Four units each at about 0.6 V of drain, like the tail at its 0.4 V, so
 * DIBL moves the sinks and the tail together and the folded branch tracks.
 XMN1 sn1  iref vss  vss  sg13_lv_nmos w=8u    l=1u ng=4
-* two units, the full iref, so that its drop on the replica resistor is
-* a fixed share of the reference VGS
+* the full iref, so that its drop on the replica resistor is a fixed share
+* of the reference VGS
 XMN2 sn2  iref vss  vss  sg13_lv_nmos w=8u    l=1u ng=4
 XMN5 sn5  iref vss  vss  sg13_lv_nmos w=8u    l=1u ng=4
 
@@ -37,15 +38,14 @@ XSN5 vbpf en   sn5  vss  sg13_lv_nmos w=2u    l=0.5u
 * ---------------------------------------------------------------------------
 * PMOS lines
 * ---------------------------------------------------------------------------
-* folding source unit, 2 um finger
+* two units of the folding source finger
 XMP1 vbp  vbp  vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
-* fast-leg copy on its own diode
+* fast-leg copy on its own diode, two units
 XMP5 vbpf vbpf vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
-* Replica of the output cascode on 115 um of rhigh, three quarters of a
-* segment of the reference resistor. Its source sits I*R, about 0.38 of the
-* reference VGS, under vdda, like the folding node, so the folding source
-* keeps 0.17 to 0.29 V at every crossing. A long diode in strong inversion
-* drifted by 0.2 V from 0 to 85 C.
+* Replica of the output cascode, two units of its finger, on 190 um of
+* rhigh. Its source sits I*R under vdda, like the folding node, which
+* leaves the long folding sources 50 mV or more over VDSAT at every corner.
+* A long diode in strong inversion drifted by 0.2 V from 0 to 85 C.
 XRP  vdda pc   vss  rhigh w=0.5u l=190u
 XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=8u    l=2u ng=2
 
@@ -55,11 +55,12 @@ XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=8u    l=2u ng=2
 * L of 1 um or more on every device that holds off vdda in power-down
 XMP3 vbcn vbp  vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
 XMP4 vbnf vbp  vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
-* replica of the mirror cascode on 84 um of rhigh, for about 0.2 V across
-* the mirror
+* Replica of the mirror cascode, two units of its finger, on 160 um of
+* rhigh. The drop sets the output-side mirror drain between the mirror's
+* VDSAT with the fast leg on and what the cascode needs at 0.54 V out.
 XMN3 vbcn vbcn nc   vss  sg13_lv_nmos w=8u    l=2u ng=2
 XRN3 nc   vss  vss  rhigh w=0.5u l=160u
-* fast-leg tail copy on its own diode
+* fast-leg tail copy on its own diode, two units
 XMN4 vbnf vbnf vss  vss  sg13_lv_nmos w=2u    l=1u ng=2
 
 .ends refbuf_cbias

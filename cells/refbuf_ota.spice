@@ -8,14 +8,15 @@
 * ---------------------------------------------------------------------------
 * Input pair
 * ---------------------------------------------------------------------------
-* 48 um2 of gate each for matching, W/L of 48 keeps it in weak inversion
+* 384 um2 of gate each, because its flicker noise is the OTA's largest
+* in-band term after the sources; W/L of 96 keeps it in weak inversion
 XM1   fold1 vp   tail  vss  sg13_lv_nmos w=192u l=2u ng=24
 XM2   fold2 vn   tail  vss  sg13_lv_nmos w=192u l=2u ng=24
 
 * ---------------------------------------------------------------------------
 * Tail
 * ---------------------------------------------------------------------------
-* 36 units of the reference finger, 10 uA at tt
+* 64 units of the 2 um reference finger, 9.6 uA at tt
 XMT   tail  vbn  vss   vss  sg13_lv_nmos w=128u l=1u ng=64
 * Fast leg at half of the normal currents. When it turns off, every inner
 * node steps and VOUT moves by about 1 mV, half of what a full second leg
@@ -27,16 +28,20 @@ XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=12u l=1u ng=12
 * ---------------------------------------------------------------------------
 * Folding sources
 * ---------------------------------------------------------------------------
-* 18 units, tail/2 plus a 1.7 uA branch at tt
+* 27 units of the 2 um by 10 um vbp finger, tail/2 plus a 4.9 uA branch at
+* tt, so the branch keeps 46 % or more of the source at every corner. Long
+* and in strong inversion, because a source's flicker current goes as I/L^2.
 XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=54u l=10u ng=27
 XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=54u l=10u ng=27
+* half the units, for the fast leg
 XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=28u l=10u ng=14
 XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=28u l=10u ng=14
 
 * ---------------------------------------------------------------------------
 * PMOS cascodes
 * ---------------------------------------------------------------------------
-* 2 um long, because at hot crossings this side sets the output resistance
+* 8 units of the vbcp finger. 2 um long, because at hot crossings this side
+* sets the output resistance.
 XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=32u l=2u ng=8
 XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=32u l=2u ng=8
 
@@ -53,11 +58,16 @@ XCL1  en    vbp  fold1 vss  sg13_lv_nmos w=3u  l=0.3u
 XCL2  en    vbp  fold2 vss  sg13_lv_nmos w=3u  l=0.3u
 
 * ---------------------------------------------------------------------------
-* NMOS cascode mirror
+* NMOS mirror, cascoded on the output side
 * ---------------------------------------------------------------------------
-* 2 um length, because NMOS output resistance is poor in weak inversion
+* 8 units of the vbcn finger, 2 um long, because NMOS output resistance is
+* poor in weak inversion
 XMN2  vout  vbcn src2  vss  sg13_lv_nmos w=32u l=2u ng=8
-* long for output resistance, W/L below 1 lifts VGS for the wide-swing window
+* The diode side has no cascode. At low_current the threshold is too low
+* for a cascode and the mirror under it both to stay 50 mV into
+* saturation, and the long mirror keeps the error from the unequal drains
+* small. 8 um long at a low gm/ID for flicker noise, and wide enough that
+* VDSAT with the fast leg on stays inside the window that vbcn sets.
 XMM1  mir   mir  vss   vss  sg13_lv_nmos w=6u l=8u ng=3
 XMM2  src2  mir  vss   vss  sg13_lv_nmos w=6u l=8u ng=3
 
