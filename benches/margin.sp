@@ -118,6 +118,11 @@ foreach fast 0 1
     let branch_smallest = share2
   end
 
+  * slew clamps, off in normal operation
+  let clamp1_na = @n.xdut.xloop.xota.xcl1.nsg13_lv_nmos[ids]*1e9
+  let clamp2_na = @n.xdut.xloop.xota.xcl2.nsg13_lv_nmos[ids]*1e9
+  echo "margin fast $fast clamp current $&clamp1_na and $&clamp2_na nA"
+
   foreach item $diodes
     let margin_mv = $pre$item$margin_parameter*1e3
     let current_ua = abs($pre$item$current_parameter)*1e6

@@ -39,9 +39,9 @@ XSN5 vbpf en   sn5  vss  sg13_lv_nmos w=2u    l=0.5u
 * PMOS lines
 * ---------------------------------------------------------------------------
 * two units of the folding source finger
-XMP1 vbp  vbp  vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
-* fast-leg copy on its own diode, two units
-XMP5 vbpf vbpf vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
+XMP1 vbp  vbp  vdda vdda sg13_lv_pmos w=2u    l=4.5u ng=2
+* fast-leg copy on its own diode, two units of the short fast-leg finger
+XMP5 vbpf vbpf vdda vdda sg13_lv_pmos w=1u    l=1u ng=2
 * Replica of the output cascode, two units of its finger, on 190 um of
 * rhigh. Its source sits I*R under vdda, like the folding node, which
 * leaves the long folding sources 50 mV or more over VDSAT at every corner.
@@ -53,8 +53,8 @@ XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=8u    l=2u ng=2
 * NMOS lines
 * ---------------------------------------------------------------------------
 * L of 1 um or more on every device that holds off vdda in power-down
-XMP3 vbcn vbp  vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
-XMP4 vbnf vbp  vdda vdda sg13_lv_pmos w=4u    l=10u ng=2
+XMP3 vbcn vbp  vdda vdda sg13_lv_pmos w=2u    l=4.5u ng=2
+XMP4 vbnf vbp  vdda vdda sg13_lv_pmos w=2u    l=4.5u ng=2
 * Replica of the mirror cascode, two units of its finger, on 160 um of
 * rhigh. The drop sets the output-side mirror drain between the mirror's
 * VDSAT with the fast leg on and what the cascode needs at 0.54 V out.

@@ -289,3 +289,64 @@ cause and fix. All were found in schematic runs of the benches named.
    * - Sequencer bench did not compile in Icarus 12
      - An array initialiser that Icarus 13 accepts.
      - Plain assignments, so the bench runs on both installs.
+
+6 Noise and folding stage
+=========================
+
+The rework of the OTA and the cascode bias for output noise, the folded
+branch current and saturation margin met the failures below, in schematic
+runs of the noise, margin and loop benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Noise bench stopped with "no data saved for Noise analysis"
+     - A save line limited the stored vectors, and .noise needs every node.
+     - No save line in the noise deck.
+   * - Group split of the wideband noise came to several mV against a total
+       of 131 uV
+     - ngspice's own integral of each device's noise in the second noise plot
+       goes wrong over 0.5 Hz to 100 MHz, and the names of those totals end in
+       a space.
+     - Each device's density is integrated in the deck, trapezoid on power.
+       The groups then add up to the total within 0.3 uV.
+   * - Mirror-side NMOS cascode 71 to 83 mV into triode at low_current, and
+       60 mV at fast_hot, once the mirror was long
+     - The cascode's VDS is the mirror's VGS less its VDS, and at ff and 85 C
+       the threshold leaves less than the two VDSAT and both margins.
+     - The diode side of the mirror has no cascode. The output side keeps
+       its cascode and the gain, and the 10 um mirror keeps the error from the
+       unequal drains small.
+   * - No vbcn setting kept the output-side mirror and its cascode both
+       50 mV into saturation with a 1 um by 8 um mirror
+     - In deep strong inversion the mirror's VDSAT reached 0.34 V, and 0.42 V
+       with the fast leg on, against 0.54 V at the output.
+     - A wider mirror (7.5 um by 10 um in three fingers) and 160 um of rhigh
+       in the vbcn replica.
+   * - Tail and folding currents 12 % high once the references were drawn
+       from several 2 um fingers
+     - The copies, at 0.4 to 0.6 V of drain, gain more over the diode with
+       2 um fingers than they did with 1 um fingers at the same ratio.
+     - Fewer units in the tail (64) and in each folding source (27).
+   * - Wake-up overshoot 9.1 % at tt (WAKE_CYCLES = 8) and 22.3 % at
+       high_current (WAKE_CYCLES = 0), against 10 %
+     - The tail took more than a folding source gave, so the folding node
+       fell onto the tail and the input device's gate charge kicked vmid.
+       The 10 um folding sources put 27 pF on vbp, which took about 4 us to
+       come down while the tail was already on, and moved vbp 0.2 V further
+       from vdda, so the slew clamps held the folding node only under the
+       tail.
+     - Folding sources 4.5 um long (about 4 pF on vbp), fast-leg sources from
+       short 0.5 um by 1 um fingers, and a tail of 56 units (8.4 uA), under
+       each folding source. A transient of the core then peaks at most
+       5.8 % over its final value at the five corners.
+   * - Clamps with their gates on en drew 5.3 uA at fast_hot, and with their
+       gates 0.1 V under en 0.36 uA, which took the gain to 58.3 dB
+     - en less the clamp threshold lies near the folding node at ff and
+       85 C, and a conducting clamp shunts the folding node.
+     - The clamps stay on vbp, and the sizes of the entry above keep the
+       folding node up.
