@@ -62,8 +62,18 @@ set current_parameter = [ids]
 set vds_parameter = [vds]
 set vdsat_parameter = [vdss]
 
-let smallest = 1
-let branch_smallest = 1
+* A device that the netlist lacks leaves its saved parameters empty.
+save vdda#branch
+foreach item $always $fast_only $diodes xota.xcl1.nsg13_lv_nmos xota.xcl2.nsg13_lv_nmos
+  save $pre$item$margin_parameter $pre$item$current_parameter
+  save $pre$item$vds_parameter $pre$item$vdsat_parameter
+end
+
+* The smallest values are kept in variables, because each op makes a new
+* plot and a vector of the plot before would be lost.
+set smallest_mv = 1000
+set branch_smallest_pct = 100
+let missing = 0
 set worst = none
 set worst_mode = none
 set bias_on = 1
@@ -86,14 +96,26 @@ foreach fast 0 1
   end
 
   * PSP's vsat is VDS minus VDSAT, in magnitude for both types
+  foreach item $devices $diodes xota.xcl1.nsg13_lv_nmos xota.xcl2.nsg13_lv_nmos
+    let found = length($pre$item$margin_parameter)
+    if found = 0
+      let missing = missing + 1
+    end
+  end
+  if missing gt 0
+    set bias_on = 0
+    echo "margin: $&missing devices are not in this netlist (extracted blocks are renumbered), no figures"
+    break
+  end
+
   foreach item $devices
     let margin_mv = $pre$item$margin_parameter*1e3
     let current_ua = abs($pre$item$current_parameter)*1e6
     let vds_mv = abs($pre$item$vds_parameter)*1e3
     let vdsat_mv = abs($pre$item$vdsat_parameter)*1e3
     echo "margin fast $fast $item $&margin_mv mV, vds $&vds_mv vdsat $&vdsat_mv mV at $&current_ua uA"
-    if margin_mv lt smallest*1e3
-      let smallest = margin_mv/1e3
+    if margin_mv lt $smallest_mv
+      set smallest_mv = "$&margin_mv"
       set worst = $item
       set worst_mode = $fast
     end
@@ -111,11 +133,11 @@ foreach fast 0 1
   let share1_pct = share1*100
   let share2_pct = share2*100
   echo "margin fast $fast branch share $&share1_pct and $&share2_pct %"
-  if share1 lt branch_smallest
-    let branch_smallest = share1
+  if share1_pct lt $branch_smallest_pct
+    set branch_smallest_pct = "$&share1_pct"
   end
-  if share2 lt branch_smallest
-    let branch_smallest = share2
+  if share2_pct lt $branch_smallest_pct
+    set branch_smallest_pct = "$&share2_pct"
   end
 
   * slew clamps, off in normal operation
@@ -134,11 +156,9 @@ end
 * Figure
 * ---------------------------------------------------------------------------
 if $bias_on = 1
-  let sat_mv = smallest*1e3
   echo "margin: smallest is $worst with the fast leg at $worst_mode"
-  echo "sat_mv = $&sat_mv"
-  let branch_pct = branch_smallest*100
-  echo "branch_pct = $&branch_pct"
+  echo "sat_mv = $smallest_mv"
+  echo "branch_pct = $branch_smallest_pct"
 end
 .endc
 .end
