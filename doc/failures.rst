@@ -342,8 +342,9 @@ runs of the noise, margin and loop benches.
        tail.
      - Folding sources 4.5 um long (about 4 pF on vbp), fast-leg sources from
        short 0.5 um by 1 um fingers, and a tail of 56 units (8.4 uA), under
-       each folding source. A transient of the core then peaks at most
-       5.8 % over its final value at the five corners.
+       each folding source. The wake bench on the schematic then gives
+       1.9 % at tt and 5.8 % at high_current (WAKE_CYCLES = 0) and 2.9 % at
+       tt (WAKE_CYCLES = 8).
    * - Clamps with their gates on en drew 5.3 uA at fast_hot, and with their
        gates 0.1 V under en 0.36 uA, which took the gain to 58.3 dB
      - en less the clamp threshold lies near the folding node at ff and
