@@ -18,8 +18,9 @@ Xota   vdda vss en enb vmid vfb vout vbn vbcn vbp vbcp vbnf vbpf fast fastb
 * estimated wire loads
 * The bias lines run between refbuf_cbias and refbuf_ota, which are drawn
 * and abut, so their wiring comes from the extracted netlists. The nets
-* below also reach blocks that are not drawn yet.
-Cw_vmid   vmid    vss  15f
+* below also reach blocks that are not drawn yet. vmid also runs over the
+* filter's top plates, about 120 um from the divider to the OTA.
+Cw_vmid   vmid    vss  30f
 Cw_vout   vout    vss  60f
 Cw_vfb    vfb     vss  20f
 Cw_iref   iref    vss  10f

@@ -1,0 +1,110 @@
+refbuf core kickback from a switched sampling capacitor
+* ---------------------------------------------------------------------------
+* kick.sp  kickback of a 2 pF sampling capacitor on VOUT
+* ---------------------------------------------------------------------------
+.include $ROOT/cells/refbuf_core.spice
+
+* The core wakes at 0.5 us and has 29.5 us to settle, more than eight vmid
+* time constants at the slowest corner. The capacitor then samples VOUT for
+* 1 us every 10 us, and only the last of the four periods is judged, so that
+* what the earlier kicks leave on vmid is part of the figure.
+.param t_first  = 30u
+.param period   = 10u
+.param t_track  = 1u
+.param t_stop   = {t_first + 4 * period}
+
+* ---------------------------------------------------------------------------
+* Supplies and core
+* ---------------------------------------------------------------------------
+Vdda   vdda   0  {vdd}
+Vddd   vddd   0  {vddd}
+Vena   ena_s  0  pwl(0 0 0.5u 0 0.502u {vddd})
+Vfast  fast_s 0  0
+Rena   ena_s  en_a    1k
+Rfast  fast_s fast_a  1k
+Cena   en_a   0  20f
+Cfast  fast_a 0  20f
+Cok    bias_ok 0  5f
+Cload  vout   0  20p
+
+Xdut   vdda 0 en_a fast_a vout bias_ok refbuf_core
+
+* ---------------------------------------------------------------------------
+* Sampling clocks
+* ---------------------------------------------------------------------------
+* Each phase comes through 10 kOhm and 100 fF into a kit buffer on VDDD.
+* The reset phase starts 2 us after the track phase ends and stops 2 us
+* before the next one begins.
+Vtrk   trk_s  0  pulse(0 {vddd} {t_first} 5n 5n {t_track - 5n} {period})
+Vrst   rst_s  0  pulse(0 {vddd} {t_first + t_track + 2u} 5n 5n 5u {period})
+Rtrk   trk_s  trk_f  10k
+Rrst   rst_s  rst_f  10k
+Ctrkf  trk_f  0  100f
+Crstf  rst_f  0  100f
+Xbtrk  phi    trk_f  vddd 0 sg13g2_buf_4
+Xitrk  phib   phi    vddd 0 sg13g2_inv_2
+Xbrst  phir   rst_f  vddd 0 sg13g2_buf_4
+Cphi   phi    0  20f
+Cphib  phib   0  20f
+Cphir  phir   0  20f
+
+* ---------------------------------------------------------------------------
+* Sampling switch and capacitor
+* ---------------------------------------------------------------------------
+* transmission gate of the ADC input
+XMtn   vout   phi   samp  0     sg13_lv_nmos w=2u l=0.13u
+XMtp   vout   phib  samp  vddd  sg13_lv_pmos w=4u l=0.13u
+* reset to VSS between samples
+XMrs   samp   phir  0     0     sg13_lv_nmos w=1u l=0.13u
+Csamp  samp   0  2p
+
+.tran 5n {t_stop} 0 10n
+
+.control
+set num_threads=1
+save v(vout) v(xdut.xloop.vmid) v(phi) v(vddd)
+run
+
+* ---------------------------------------------------------------------------
+* Last sampling period
+* ---------------------------------------------------------------------------
+let logic_half = 0.5 * v(vddd)[0]
+meas tran t_close when v(phi)=$&logic_half rise=4
+meas tran t_open  when v(phi)=$&logic_half fall=4
+let t_before = t_close - 20n
+let vout_final = v(vout)[length(v(vout)) - 1]
+meas tran vout_before find v(vout) at=$&t_before
+meas tran vmid_before find v(xdut.xloop.vmid) at=$&t_before
+meas tran vout_low    min v(vout) from=$&t_close to=$&t_open
+meas tran vout_open   find v(vout) at=$&t_open
+meas tran vmid_high   max v(xdut.xloop.vmid) from=$&t_close
+meas tran vmid_low    min v(xdut.xloop.vmid) from=$&t_close
+
+* ---------------------------------------------------------------------------
+* Recovery into 0.1 % of the final value for good
+* ---------------------------------------------------------------------------
+* outside is positive wherever VOUT is out of the band, so its last zero
+* crossing after the switch closes is the entry for good. VOUT always drops
+* out of the band when the switch closes, so that crossing exists.
+let band    = 1e-3 * vout_final
+let outside = abs(v(vout) - vout_final) - band
+meas tran t_back when outside=0 cross=LAST from=$&t_close
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+let vout_kick_mv   = (vout_before - vout_low) * 1e3
+let vmid_up_mv     = (vmid_high - vmid_before) * 1e3
+let vmid_down_mv   = (vmid_before - vmid_low) * 1e3
+let vmid_kick_mv   = vmid_up_mv
+if vmid_down_mv > vmid_up_mv
+  let vmid_kick_mv = vmid_down_mv
+end
+let track_error_mv = (vout_open - vout_final) * 1e3
+let recovery_us    = (t_back - t_close) * 1e6
+echo "vout_kick_mv = $&vout_kick_mv"
+echo "vmid_kick_mv = $&vmid_kick_mv"
+echo "track_error_mv = $&track_error_mv"
+echo "recovery_us = $&recovery_us"
+.endc
+.end
