@@ -13,6 +13,11 @@ refbuf core kickback from a switched sampling capacitor
 .param t_track  = 1u
 .param t_stop   = {t_first + 4 * period}
 
+* vmid is read 50 ns after en_a, when the filter has landed it, and 8 us
+* after en_a, about when READY rises with WAKE_CYCLES = 0.
+.param t_land    = 0.55u
+.param t_residue = 8.5u
+
 * ---------------------------------------------------------------------------
 * Supplies and core
 * ---------------------------------------------------------------------------
@@ -58,12 +63,29 @@ XMtp   vout   phib  samp  vddd  sg13_lv_pmos w=4u l=0.13u
 XMrs   samp   phir  0     0     sg13_lv_nmos w=1u l=0.13u
 Csamp  samp   0  2p
 
+* level probes for the control block
+Vpland p_land    0  {t_land}
+Vpres  p_residue 0  {t_residue}
+Vpfst  p_first   0  {t_first}
+
 .tran 5n {t_stop} 0 10n
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xloop.vmid) v(phi) v(vddd)
+save v(vout) v(xdut.xloop.vmid) v(phi) v(vddd) v(p_land) v(p_residue) v(p_first)
 run
+
+* ---------------------------------------------------------------------------
+* vmid after enable
+* ---------------------------------------------------------------------------
+let t_land    = v(p_land)[0]
+let t_residue = v(p_residue)[0]
+let t_settled = v(p_first)[0] - 0.1e-6
+meas tran vmid_landed  find v(xdut.xloop.vmid) at=$&t_land
+meas tran vmid_late    find v(xdut.xloop.vmid) at=$&t_residue
+meas tran vmid_settled find v(xdut.xloop.vmid) at=$&t_settled
+let vmid_land_mv    = (vmid_landed - vmid_settled) * 1e3
+let vmid_residue_mv = (vmid_late - vmid_settled) * 1e3
 
 * ---------------------------------------------------------------------------
 * Last sampling period
@@ -106,5 +128,7 @@ echo "vout_kick_mv = $&vout_kick_mv"
 echo "vmid_kick_mv = $&vmid_kick_mv"
 echo "track_error_mv = $&track_error_mv"
 echo "recovery_us = $&recovery_us"
+echo "vmid_land_mv = $&vmid_land_mv"
+echo "vmid_residue_mv = $&vmid_residue_mv"
 .endc
 .end

@@ -5,7 +5,7 @@
 
 * supply switch
 * 40 um keeps the on-resistance near 200 Ohm, so the 1.2 uA of the legs pull
-* vmid low by 0.09 to 0.19 mV. 0.5 um holds its fast_hot leakage near 9 nA.
+* vmid low by about 0.1 mV. 0.5 um keeps its fast_hot leakage near 10 nA.
 XMsw   top   enb  vdda  vdda  sg13_lv_pmos w=40u l=0.5u ng=8
 
 * upper leg, 4 x 206 um of 2.4 um rhigh = 0.48 MOhm, 1980 um2 of body
@@ -23,25 +23,28 @@ XRl4   nl3   vss  vss  rhigh w=2.4u l=206u
 * ---------------------------------------------------------------------------
 * vmid filter and precharge
 * ---------------------------------------------------------------------------
-* 10.4 pF of MIM keeps kT/C at vmid to 23 uV at 85 C at the bcs corner.
+* 10.3 pF of MIM, 9.3 pF at the bcs corner, keeps kT/C at vmid to 23 uV at
+* 85 C, inside the divider's 25 uV share of the wideband noise.
 *
 * The upper half hangs from top, not from vdda. In power-down top, vmid and
 * both halves sit at vss. When the switch closes, the halves divide the step
-* on top and vmid lands at half of VDDA within nanoseconds, with no timing and
-* no node held at a rail in power-down. The upper half is 0.26 pF larger
-* than the lower one because the body capacitance of the legs, the OTA gates
-* and the wiring take that much charge from vmid. The landing error left by
-* the MIM corners (-4.9 to -0.9 mV) and by the divider's own mismatch (sigma
-* 0.46 mV) then decays with 0.16 to 0.32 MOhm times the filter.
+* on top and vmid lands near half of VDDA within nanoseconds, with no timer
+* and no node held at a rail in power-down. The body capacitance of the
+* legs, the OTA gates and the wiring take about 0.3 pF worth of charge from
+* vmid. The upper half is larger by 0.24 pF only, so vmid lands a few mV
+* low and the lift from the input pair's gate charge at the end of the slew
+* takes part of that back. What is left, with the divider's own mismatch,
+* decays with 0.16 to 0.32 MOhm times the filter, 1.6 to 3.7 us, and is
+* inside the 0.1 % band before READY with WAKE_CYCLES = 0.
 *
-* Precharges tried on paper and dropped: a lower half charged to VDDA and
-* joined at enable needs a switch at vmid, which has 0.54 V of drive at
-* slow_cold and whose resistance in series with the half lets its noise
-* through inside the loop bandwidth; parallel segments need switches from
-* the inner nodes to vmid, also at mid-supply, whose resistance enters the
-* ratio at first order; a separate low-impedance source does not know the
-* divider's own ratio and needs a timer that these ports do not give.
-XCu    vmid  top  cap_cmim w=58u l=61u
+* Three other precharges were weighed. A lower half charged to VDDA and
+* joined at enable needs a switch on vmid, which has 0.54 V of drive at
+* slow_cold, and its resistance in series with the half lets its noise
+* through inside the loop bandwidth. Parallel segments need switches from
+* the inner nodes to vmid, also at mid-supply, and their resistance enters
+* the ratio at first order. A separate low-impedance source does not know
+* the divider's own ratio and needs a timer that these ports do not give.
+XCu    vmid  top  cap_cmim w=58u l=60.75u
 XCl    vmid  vss  cap_cmim w=58u l=58u
 
 .ends refbuf_div

@@ -11,7 +11,10 @@ raises READY once VOUT has settled after EN. It runs from 1.08 to 1.32 V on
 VDDA and on an independent logic supply VDDD, over 0 to 85 °C, on sg13_lv
 devices only.
 
-An rhigh divider of two 2 MOhm legs halves VDDA. A single-stage
+An rhigh divider of two 0.48 MOhm legs halves VDDA. A 10.3 pF MIM
+filter on its midpoint, split between the divider's switched top and VSS,
+keeps the divider's wideband noise and the OTA's kickback off vmid, and
+precharges vmid at enable (section 5). A single-stage
 folded-cascode OTA with an NMOS input pair in weak inversion follows it in
 unity gain. Its output node is the dominant pole, so the load capacitor
 compensates the loop. The bias comes from a threshold-referenced current
@@ -60,7 +63,7 @@ ports and the role of each.
 ============  ==============================================================  =======================================================
 Block         Ports                                                           Function
 ============  ==============================================================  =======================================================
-refbuf_div    vdda vss en enb vmid                                            rhigh legs of 4 x 206 um each, PMOS switch at the top
+refbuf_div    vdda vss en enb vmid                                            4 x 206 by 2.4 um rhigh legs, PMOS switch, vmid filter
 refbuf_ibias  vdda vss en enb iref bias_ok n1 ng                              VGS/R loop, start-up branch, iref output, bias_ok flag
 refbuf_cbias  vdda vss en enb iref vbn vbcn vbp vbcp vbnf vbpf                wide-swing cascode bias lines
 refbuf_ota    vdda vss en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf fast     folded-cascode OTA, fast leg, slew and inner-node clamps

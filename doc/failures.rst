@@ -289,3 +289,45 @@ cause and fix. All were found in schematic runs of the benches named.
    * - Sequencer bench did not compile in Icarus 12
      - An array initialiser that Icarus 13 accepts.
      - Plain assignments, so the bench runs on both installs.
+
+6 Divider filter and kickback
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vmid landed 17.6 mV under 0.5·VDDA when the divider switch closed,
+       with two equal 5.05 pF halves (transient of the core from en_a at
+       tt)
+     - The halves divide the step on top, but the body capacitance of the
+       rhigh legs, the OTA gates and the vmid wiring take about 0.3 pF
+       worth of charge from vmid, and the residue then decays with 2.6 us.
+     - The upper half is made larger than the lower one by that charge.
+   * - With the upper half sized to land exactly at tt (0.31 pF larger),
+       vmid stood 1.1 mV above its final value 5 us after en_a at
+       slow_cold, and VOUT 0.7 mV at 7 us (same transient)
+     - At the end of the slew the input pair's gate charge lifts vmid by
+       about 1.5 mV at slow_cold, and the filter's time constant is 3.7 us
+       there, against 0.54 mV of band.
+     - 0.24 pF of difference lands vmid 2 to 6 mV low over the corners,
+       so that the lift cancels part of it. VOUT is 0.15 mV from its final
+       value 7 us after en_a at slow_cold, and at most 0.33 mV 8 us after
+       en_a in 20 mismatch samples there.
+   * - function and function_tt read "not measured" at slow_cold (wake
+       bench, WAKE_CYCLES = 0)
+     - error_mv came to 0.126 mV, under a thirtieth of its 4 mV limit, and
+       signoff takes such a figure for one printed without its unit's
+       prefix.
+     - The wake bench lists error_mv in as_printed, because it is printed
+       in mV.
+   * - The kick bench's run was voided at tt
+     - The measure of the last crossing of the upper band edge finds
+       nothing when VOUT does not overshoot, and a failed measure that
+       other lines use voids the run.
+     - Recovery is the last zero crossing of VOUT's distance outside the
+       band, which exists because VOUT always drops out of the band when
+       the switch closes.

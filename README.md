@@ -21,7 +21,7 @@ figures are in [the datasheet](doc/datasheet.rst).
 
 ```
  VDDA ──┬─────────────────────────────────────────────┐              VDDD
-        │ refbuf_div  rhigh 2 x 2 MOhm     vmid        │                │
+        │ refbuf_div  rhigh 2 x 0.5 MOhm   vmid        │                │
         ├─ PMOS switch ─────────────────────►┌──────┐  │       ┌────────┴───────┐
         │                                    │ OTA  ├──┼─ VOUT │  refbuf_seq    │
         │                              ┌────►│ fast │  │       │  sync, counts, │
