@@ -149,6 +149,47 @@ With WAKE_CYCLES = 0, VOUT settles 4.3 to 8.2 us after EN. The bias current
 spans a factor of 2.2 over the corners, and so do the OTA's bandwidth and
 slew rate.
 
+The divider's midpoint carries 10.3 pF of MIM. The lower half (5.05 pF)
+goes to VSS and the upper half (5.29 pF) to the divider's top, which the
+supply switch ties to VDDA when enabled, so supply ripple reaches vmid as
+about half of VDDA above the divider's own corner frequency too. In
+power-down, top, vmid and both halves rest at VSS. When the switch closes,
+the two halves divide the step on top and vmid lands near 0.5·VDDA within
+nanoseconds, with no timer. The divider then removes the rest with its own
+time constant, so vmid settles to the divider's own ratio, mismatch
+included. The upper half is 0.24 pF larger than the lower one, a little
+less than the charge that the legs' body capacitance, the OTA's gates and
+the wiring take from vmid, so vmid lands a few millivolts low and the lift
+from the input pair's gate charge at the end of the slew takes part of it
+back. The divider's own mismatch is about 0.47 mV of sigma at vmid, from
+rhigh's matching of 5 %·um on 1980 um² of body in each leg.
+
+The kick bench wakes the core, lets it settle for 29.5 us, and then joins a
+2 pF sampling capacitor, reset to VSS, to VOUT through a transmission gate
+for 1 us every 10 us. Its clocks come from kit buffers through 10 kOhm.
+Only the last of four sampling periods is judged. Recovery is the time from
+the switch closing until VOUT stays within 0.1 % of its final value, and
+the project holds it to at most 1.5 us at every corner. The bench also
+reads vmid 50 ns after en_a (landing) and 8 us after en_a (residue, about
+when READY rises with WAKE_CYCLES = 0), both against its settled value.
+The table below gives its figures from ``signoff sim signoff/refbuf.toml
+kick --corner CORNER`` at commit 9a558c4, with refbuf_ota and refbuf_cbias
+extracted and the other blocks from their schematics. The time constant
+is the divider's resistance at vmid, from an operating point of the
+divider, times the filter and 0.3 pF of wiring and gates.
+
+============  ========  ========  ==========  ==========  ===========  ==========  ==========
+Corner        Time      vmid      vmid        VOUT kick   vmid kick    VOUT at     Recovery
+              constant  landing   residue     (mV)        (mV)         end of      (us)
+              (us)      (mV)      (mV)                                 track (mV)
+============  ========  ========  ==========  ==========  ===========  ==========  ==========
+tt            2.56      -3.92     -0.045      52.79       0.642        -0.275      0.851
+slow_cold     3.74      -2.01     0.110       44.52       0.456        -0.932      1.095
+fast_hot      1.51      -6.24     -0.020      57.41       0.870        0.012       0.583
+low_current   3.06      -2.02     -0.045      48.40       0.515        -1.150      1.142
+high_current  1.85      -5.74     0.012       42.69       0.641        -0.034      0.651
+============  ========  ========  ==========  ==========  ===========  ==========  ==========
+
 The plots below are drawn by scripts/datasheet_plots.gp from the wake and
 loop benches of the same run. The wake-up runs at tt with WAKE_CYCLES = 8
 and 20 pF. The loop gain is that of the whole core at tt, broken at the
