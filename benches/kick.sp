@@ -4,7 +4,7 @@ refbuf core kickback from a switched sampling capacitor
 * ---------------------------------------------------------------------------
 .include $ROOT/cells/refbuf_core.spice
 
-* The core wakes at 0.5 us and has 29.5 us to settle, more than eight vmid
+* The core wakes at 0.5 us and has 29.5 us to settle, about eight vmid
 * time constants at the slowest corner. The capacitor then samples VOUT for
 * 1 us every 10 us, and only the last of the four periods is judged, so that
 * what the earlier kicks leave on vmid is part of the figure.
