@@ -94,7 +94,9 @@ XSP2  gpf   fast  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 XKT   tail  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 XKF1  fold1 enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 XKF2  fold2 enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
-XKM   mir   enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+* twice the minimum, because with the minimum clamp the first operating
+* point of the wake run at high_current (WAKE_CYCLES = 15) did not converge
+XKM   mir   enb  vss   vss  sg13_lv_nmos w=0.3u  l=0.13u
 XKS2  src2  enb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 
 .ends refbuf_ota

@@ -351,3 +351,11 @@ runs of the noise, margin and loop benches.
        85 C, and a conducting clamp shunts the folding node.
      - The clamps stay on vbp, and the sizes of the entry above keep the
        folding node up.
+   * - Wake bench stopped at high_current, WAKE_CYCLES = 15, with "Transient
+       op failed, timestep too small"
+     - The operating point of the parked macro at t = 0 did not converge
+       (gmin and source stepping failed). The first-cut cells converge on the
+       same deck, and any small change to the new ones converged too, so the
+       failure is numerical.
+     - The power-down clamp on the mirror gate is 0.3 um wide. The first
+       operating point of every wake run made so far then converges.
