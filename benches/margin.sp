@@ -38,8 +38,9 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * Devices held in saturation
 * ---------------------------------------------------------------------------
-* Names are the schematic's below xdut.xloop, because extracted blocks are
-* renumbered. The fast-leg sources conduct only with the fast leg on.
+* Names are the schematic's below xdut.xloop. Extracted blocks are
+* renumbered and ngspice stops on a missing name, so the deck runs on the
+* schematic only. The fast-leg sources conduct only with the fast leg on.
 set always = ( xota.xm1.nsg13_lv_nmos xota.xm2.nsg13_lv_nmos
 + xota.xmt.nsg13_lv_nmos xota.xmf1.nsg13_lv_pmos xota.xmf2.nsg13_lv_pmos
 + xota.xmc1.nsg13_lv_pmos xota.xmc2.nsg13_lv_pmos
@@ -62,18 +63,10 @@ set current_parameter = [ids]
 set vds_parameter = [vds]
 set vdsat_parameter = [vdss]
 
-* A device that the netlist lacks leaves its saved parameters empty.
-save vdda#branch
-foreach item $always $fast_only $diodes xota.xcl1.nsg13_lv_nmos xota.xcl2.nsg13_lv_nmos
-  save $pre$item$margin_parameter $pre$item$current_parameter
-  save $pre$item$vds_parameter $pre$item$vdsat_parameter
-end
-
 * The smallest values are kept in variables, because each op makes a new
 * plot and a vector of the plot before would be lost.
 set smallest_mv = 1000
 set branch_smallest_pct = 100
-let missing = 0
 set worst = none
 set worst_mode = none
 set bias_on = 1
@@ -96,18 +89,6 @@ foreach fast 0 1
   end
 
   * PSP's vsat is VDS minus VDSAT, in magnitude for both types
-  foreach item $devices $diodes xota.xcl1.nsg13_lv_nmos xota.xcl2.nsg13_lv_nmos
-    let found = length($pre$item$margin_parameter)
-    if found = 0
-      let missing = missing + 1
-    end
-  end
-  if missing gt 0
-    set bias_on = 0
-    echo "margin: $&missing devices are not in this netlist (extracted blocks are renumbered), no figures"
-    break
-  end
-
   foreach item $devices
     let margin_mv = $pre$item$margin_parameter*1e3
     let current_ua = abs($pre$item$current_parameter)*1e6
