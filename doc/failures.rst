@@ -291,14 +291,11 @@ cause and fix. All were found in schematic runs of the benches named.
      - Plain assignments, so the bench runs on both installs.
 
 6 Noise and folding stage
-==================
+=========================
 
 The rework of the OTA and the cascode bias for output noise, the folded
 branch current and saturation margin met the failures below, in schematic
 runs of the noise, margin and loop benches.
-=======
-6 Divider filter and kickback
-=============================
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +360,17 @@ runs of the noise, margin and loop benches.
      - The power-down clamp on the mirror gate is 0.3 um wide. The first
        operating point of every wake run made so far then converges.
 
+
+7 Divider filter and kickback
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
    * - vmid landed 17.6 mV under 0.5·VDDA when the divider switch closed,
        with two equal 5.05 pF halves (transient of the core from en_a at
        tt)
