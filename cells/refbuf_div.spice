@@ -4,9 +4,17 @@
 .subckt refbuf_div vdda vss en enb vmid
 
 * supply switch
-* 40 um keeps the on-resistance near 200 Ohm, so the 1.2 uA of the legs pull
-* vmid low by about 0.1 mV. 0.5 um keeps its fast_hot leakage near 10 nA.
-XMsw   top   enb  vdda  vdda  sg13_lv_pmos w=40u l=0.5u ng=8
+* 20 um keeps the on-resistance near 400 Ohm, so the 1.2 uA of the legs pull
+* vmid low by about 0.2 mV. 0.5 um and the width hold its fast_hot leakage
+* near 5 nA, because the larger OTA leaves little of the power-down budget.
+XMsw   top   enb  vdda  vdda  sg13_lv_pmos w=20u l=0.5u ng=4
+
+* Power-down pulls top to vss, which takes vmid down through the upper half
+* at once. Without it a power-down of a few us left the filter charged, and
+* the next wake-up started from a residue that was still 1.3 mV out at
+* slow_cold when READY rose. 0.5 um keeps its leakage off top when enabled
+* small, and top is fed by the switch then.
+XMpd   top   enb  vss   vss   sg13_lv_nmos w=0.3u l=0.5u
 
 * upper leg, 4 x 206 um of 2.4 um rhigh = 0.48 MOhm, 1980 um2 of body
 XRu1   top   nu1  vss  rhigh w=2.4u l=206u
