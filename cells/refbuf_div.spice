@@ -52,7 +52,7 @@ XRl4   nl3   vss  vss  rhigh w=2.4u l=206u
 * the inner nodes to vmid, also at mid-supply, and their resistance enters
 * the ratio at first order. A separate low-impedance source does not know
 * the divider's own ratio and needs a timer that these ports do not give.
-XCu    vmid  top  cap_cmim w=58u l=60.75u
+XCu    vmid  top  cap_cmim w=58u l=63u
 XCl    vmid  vss  cap_cmim w=58u l=58u
 
 .ends refbuf_div
