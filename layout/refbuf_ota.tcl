@@ -29,69 +29,72 @@ source [file join [file dirname [info script]] draw.tcl]
 # ---------------------------------------------------------------------------
 # Fingers
 # ---------------------------------------------------------------------------
-# slot  model  w     l     drain  gate   source
+# slot  model  w     l      drain  gate   source
 array set role {
-    t    {nmos  1.00  1.00  tail   vbn    vss}
-    tf   {nmos  1.00  1.00  tail   gtf    vss}
-    dt   {nmos  1.00  1.00  vss    vss    vss}
-    a    {nmos  6.00  1.00  fold1  vp     tail}
-    b    {nmos  6.00  1.00  fold2  vn     tail}
-    da   {nmos  6.00  1.00  vss    vss    vss}
-    na   {nmos  4.00  2.00  mir    vbcn   src1}
-    nb   {nmos  4.00  2.00  vout   vbcn   src2}
-    dn   {nmos  4.00  2.00  vss    vss    vss}
-    ma   {nmos  1.00  3.00  src1   mir    vss}
-    mb   {nmos  1.00  3.00  src2   mir    vss}
-    dm   {nmos  1.00  3.00  vss    vss    vss}
-    cl1  {nmos  3.00  0.30  en     vbp    fold1}
-    cl2  {nmos  3.00  0.30  en     vbp    fold2}
-    kt   {nmos  0.15  0.13  tail   enb    vss}
-    kf1  {nmos  0.15  0.13  fold1  enb    vss}
-    kf2  {nmos  0.15  0.13  fold2  enb    vss}
-    km   {nmos  0.15  0.13  mir    enb    vss}
-    ks1  {nmos  0.15  0.13  src1   enb    vss}
-    ks2  {nmos  0.15  0.13  src2   enb    vss}
-    sn1  {nmos  0.50  0.13  vbnf   fast   gtf}
-    sn2  {nmos  0.50  0.13  gtf    fastb  vss}
-    f1   {pmos  2.00  1.00  fold1  vbp    vdda}
-    f2   {pmos  2.00  1.00  fold2  vbp    vdda}
-    ff1  {pmos  2.00  1.00  fold1  gpf    vdda}
-    ff2  {pmos  2.00  1.00  fold2  gpf    vdda}
-    df   {pmos  2.00  1.00  vdda   vdda   vdda}
-    ca   {pmos  4.00  2.00  mir    vbcp   fold1}
-    cb   {pmos  4.00  2.00  vout   vbcp   fold2}
-    dc   {pmos  4.00  2.00  vdda   vdda   vdda}
-    sp1  {pmos  0.50  0.13  vbpf   fastb  gpf}
-    sp2  {pmos  0.50  0.13  gpf    fast   vdda}
+    t    {nmos  2.00  1.00   tail   vbn    vss}
+    tf   {nmos  1.00  1.00   tail   gtf    vss}
+    dt   {nmos  2.00  1.00   vss    vss    vss}
+    a    {nmos  8.00  1.00   fold1  vp     tail}
+    b    {nmos  8.00  1.00   fold2  vn     tail}
+    da   {nmos  8.00  1.00   vss    vss    vss}
+    nb   {nmos  4.00  2.00   vout   vbcn   src2}
+    dn   {nmos  4.00  2.00   vss    vss    vss}
+    ma   {nmos  2.50  10.00  mir    mir    vss}
+    mb   {nmos  2.50  10.00  src2   mir    vss}
+    dm   {nmos  2.50  10.00  vss    vss    vss}
+    cl1  {nmos  3.00  0.30   en     vbp    fold1}
+    cl2  {nmos  3.00  0.30   en     vbp    fold2}
+    kt   {nmos  0.15  0.13   tail   enb    vss}
+    kf1  {nmos  0.15  0.13   fold1  enb    vss}
+    kf2  {nmos  0.15  0.13   fold2  enb    vss}
+    km   {nmos  0.15  0.13   mir    enb    vss}
+    ks2  {nmos  0.15  0.13   src2   enb    vss}
+    sn1  {nmos  0.50  0.13   vbnf   fast   gtf}
+    sn2  {nmos  0.50  0.13   gtf    fastb  vss}
+    f1   {pmos  1.00  4.50   fold1  vbp    vdda}
+    f2   {pmos  1.00  4.50   fold2  vbp    vdda}
+    df   {pmos  1.00  4.50   vdda   vdda   vdda}
+    ff1  {pmos  0.50  1.00   fold1  gpf    vdda}
+    ff2  {pmos  0.50  1.00   fold2  gpf    vdda}
+    dff  {pmos  0.50  1.00   vdda   vdda   vdda}
+    ca   {pmos  4.00  2.00   mir    vbcp   fold1}
+    cb   {pmos  4.00  2.00   vout   vbcp   fold2}
+    dc   {pmos  4.00  2.00   vdda   vdda   vdda}
+    sp1  {pmos  0.50  0.13   vbpf   fastb  gpf}
+    sp2  {pmos  0.50  0.13   gpf    fast   vdda}
 }
 
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
 # Rows from the bottom. Each matched group is in common centroid with a
-# dummy at each end: the pair interdigitated (ABAB BABA), the tail and the
-# mirrors mirror-symmetric (ABBA). A group that spans rows has the same
-# count in each of them. The folding rows hold 9 fingers of each fast-leg
-# source, an odd count, so each row has a centre dummy and puts one source
-# at -3, 1 and 2 slots from it and the other at -2, -1 and 3, which sum to
-# zero. The off-switches sn2 and sp2 sit at the right ends of their rows,
-# where a new size moves nothing else.
-set sources_a {df f1 f2 f2 f1 f2 f1 ff1 ff2 ff2 df ff1 ff1 ff2 f1 f2 f1 f2 f2 f1 df}
-set sources_b {df f1 f2 f2 f1 f2 f1 ff2 ff1 ff1 df ff2 ff2 ff1 f1 f2 f1 f2 f2 f1 df}
-set tail      {dt t t tf t t t tf t t tf t t t tf t t dt}
+# dummy at each end: the pair interdigitated (ABAB BABA), the tail, the
+# cascodes and the fast-leg sources mirror-symmetric (ABBA). A group that
+# spans rows has the same count in each of them. Each mirror half and each
+# folding source has an odd count in its row, so the row has a centre dummy
+# and puts one half on slots whose distances from it sum to zero, the mirror
+# on -3, 1 and 2 and the folding sources on -9, -7, -5, -4, 1, 3, 5, 7, 9.
+# The off-switches sn2 and sp2 sit at the right ends of their rows, where a
+# new size moves nothing else.
+set half_tail {t t t tf t t t t tf t t t t tf t t t}
+set tail      [concat dt $half_tail [lreverse $half_tail] dt]
+set pair      [concat da [lrepeat 12 a b] [lrepeat 12 b a] da]
+set sources   {df f1 f2 f1 f2 f1 f1 f2 f2 f2 df f1 f2 f1 f2 f1 f2 f1 f2 f1 df}
+set fast      [concat dff [lrepeat 7 ff1 ff2 ff2 ff1] dff]
+set cascode_p [concat sp1 dc [lrepeat 4 ca cb cb ca] dc sp2]
 
 # row  kind  slots
 set rows [list \
-    cascode_n  n  {kf1 cl1 dn na nb nb na dn cl2 kf2} \
-    mirror     n  {sn1 kt ks1 dm ma mb mb ma dm ks2 km sn2} \
+    cascode_n  n  {kf1 cl1 dn nb nb nb nb nb nb nb nb dn cl2 kf2} \
+    mirror     n  {sn1 kt dm ma mb mb dm ma ma mb dm km ks2 sn2} \
     tail1      n  $tail \
     tail2      n  $tail \
-    tail3      n  $tail \
-    pair       n  {da a b a b a b a b b a b a b a b a da} \
-    cascode_p  p  {sp1 dc ca cb cb ca dc sp2} \
-    sources1   p  $sources_a \
-    sources2   p  $sources_b \
-    sources3   p  $sources_a \
+    pair       n  $pair \
+    cascode_p  p  $cascode_p \
+    fast       p  $fast \
+    sources1   p  $sources \
+    sources2   p  $sources \
+    sources3   p  $sources \
 ]
 
 set pitch_track 0.60
