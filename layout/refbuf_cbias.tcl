@@ -113,43 +113,65 @@ set pitch_track 0.70
 # Floorplan
 # ---------------------------------------------------------------------------
 # Rows from the bottom: NMOS mirror on iref, switches and NMOS line diodes,
-# PMOS mirror on vbp with the vbpf and vbcp diodes at its ends. The mirrors
-# are mirror-symmetric about x = axis with a dummy at each end. Their
-# fingers keep the unit widths of the OTA's tail (1 um) and folding sources
-# (2 um), because narrower fingers here moved the OTA's bias by up to 13 %
-# through the narrow-width effect. The one-unit devices therefore cannot sit
-# on the axis, and each pair of them (n1 and n5, p1 and p4) flanks it.
-set mirror_n {dn n0 n2 n1 n5 n2 n0 dn}
-set mirror_p {p5 dp p3 p1 p4 p3 dp p2}
-set misc_row {sn1 sn2 sn5 mn3 mn4}
+# PMOS mirror on vbp with the vbpf and vbcp diodes beside it. Every
+# reference is drawn in units of the finger that copies it in the OTA (tail,
+# fast tail, mirror cascode, folding source, fast-leg source, output
+# cascode), with a dummy of that finger at each end of its group, because
+# narrower fingers here once moved the OTA's bias by up to 13 % through the
+# narrow-width effect. The iref and vbp mirrors interleave the reference
+# with its copies, mirror-symmetric about their centres.
+set mirror_n {dn n0 n1 n2 n5 n0 n1 n2 n5 n5 n2 n1 n0 n5 n2 n1 n0 dn}
+set mirror_p {d5 p5 p5 d5 dp p1 p3 p4 p4 p3 p1 dp d2 p2 p2 d2}
+set misc_row {sn1 sn2 sn5 d3 mn3 mn3 d3 d4 mn4 mn4 d4}
 
 # slot  model  w     l     drain  gate  source
 array set role {
-    n0   {nmos  1.00  1.00  iref   iref  vss}
-    n1   {nmos  1.00  1.00  sn1    iref  vss}
-    n2   {nmos  1.00  1.00  sn2    iref  vss}
-    n5   {nmos  1.00  1.00  sn5    iref  vss}
-    dn   {nmos  1.00  1.00  vss    vss   vss}
-    p1   {pmos  2.00  1.00  vbp    vbp   vdda}
-    p3   {pmos  2.00  1.00  vbcn   vbp   vdda}
-    p4   {pmos  2.00  1.00  vbnf   vbp   vdda}
-    dp   {pmos  2.00  1.00  vdda   vdda  vdda}
-    p5   {pmos  2.00  1.00  vbpf   vbpf  vdda}
-    p2   {pmos  2.00  1.00  vbcp   vbcp  pc}
-    sn1  {nmos  1.00  0.50  vbp    en    sn1}
+    n0   {nmos  2.00  1.00  iref   iref  vss}
+    n1   {nmos  2.00  1.00  sn1    iref  vss}
+    n2   {nmos  2.00  1.00  sn2    iref  vss}
+    n5   {nmos  2.00  1.00  sn5    iref  vss}
+    dn   {nmos  2.00  1.00  vss    vss   vss}
+    p1   {pmos  1.00  4.50  vbp    vbp   vdda}
+    p3   {pmos  1.00  4.50  vbcn   vbp   vdda}
+    p4   {pmos  1.00  4.50  vbnf   vbp   vdda}
+    dp   {pmos  1.00  4.50  vdda   vdda  vdda}
+    p5   {pmos  0.50  1.00  vbpf   vbpf  vdda}
+    d5   {pmos  0.50  1.00  vdda   vdda  vdda}
+    p2   {pmos  4.00  2.00  vbcp   vbcp  pc}
+    d2   {pmos  4.00  2.00  vdda   vdda  vdda}
+    sn1  {nmos  2.00  0.50  vbp    en    sn1}
     sn2  {nmos  2.00  0.50  vbcp   en    sn2}
-    sn5  {nmos  1.00  0.50  vbpf   en    sn5}
+    sn5  {nmos  2.00  0.50  vbpf   en    sn5}
     mn3  {nmos  4.00  2.00  vbcn   vbcn  nc}
+    d3   {nmos  4.00  2.00  vss    vss   vss}
     mn4  {nmos  1.00  1.00  vbnf   vbnf  vss}
+    d4   {nmos  1.00  1.00  vss    vss   vss}
 }
 
 set gap_device 0.34
-set pitch_unit [expr {2 * [half_extent 1.0] + $gap_device}]
-set slots      [expr {max([llength $mirror_n], [llength $mirror_p])}]
+
+proc is_dummy {slot} {
+    global role
+    lassign $role($slot) model w l drain gate source
+    return [expr {$drain eq $gate && $gate eq $source}]
+}
+
+proc row_span {slots} {
+    global role gap_device
+    set span [expr {$gap_device * ([llength $slots] - 1)}]
+    foreach slot $slots {
+        set span [expr {$span + 2 * [half_extent [lindex $role($slot) 2]]}]
+    }
+    return $span
+}
 
 # The joins and the tie column take the left margin
 set margin_left [expr {0.60 + 5 * $pitch_track + 0.60}]
-set axis [expr {$margin_left + [half_extent 1.0] + $pitch_unit * ($slots - 1) / 2.0}]
+set widest_row 0.0
+foreach slots [list $mirror_n $misc_row $mirror_p] {
+    set widest_row [expr {max($widest_row, [row_span $slots])}]
+}
+set axis [expr {$margin_left + $widest_row / 2.0}]
 
 proc widest {slots} {
     global role
@@ -192,44 +214,29 @@ set track(vbp.gate)  $pmos_gate
 # ---------------------------------------------------------------------------
 # Device placement
 # ---------------------------------------------------------------------------
-proc place_row {slots gate_y first_x pitch} {
-    global role count
+# Each row is packed by its fingers' own extents and centred on the axis
+proc place_row {slots gate_y} {
+    global role count axis gap_device
     set placed {}
-    set x $first_x
+    set x [expr {$axis - [row_span $slots] / 2.0}]
     foreach slot $slots {
         lassign $role($slot) model w l
         incr count($slot)
         set name x$slot\_$count($slot)
+        set x [expr {$x + [half_extent $l]}]
         place_mos $name $model $w $l $x $gate_y
         lappend placed $name $slot
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + [half_extent $l] + $gap_device}]
     }
     return $placed
 }
 
-set first_n [expr {$axis - $pitch_unit * ([llength $mirror_n] - 1) / 2.0}]
-set first_p [expr {$axis - $pitch_unit * ([llength $mirror_p] - 1) / 2.0}]
-set row_n [place_row $mirror_n $mirror_gate $first_n $pitch_unit]
-set row_p [place_row $mirror_p $pmos_gate $first_p $pitch_unit]
+set row_n [place_row $mirror_n $mirror_gate]
+set row_m [place_row $misc_row $misc_gate]
+set row_p [place_row $mirror_p $pmos_gate]
 
-# The switch row is packed by each finger's own extent
-set widths {}
-foreach slot $misc_row {
-    lappend widths [expr {2 * [half_extent [lindex $role($slot) 2]]}]
-}
-set span [expr {[tcl::mathop::+ {*}$widths] + $gap_device * ([llength $misc_row] - 1)}]
-set x [expr {$axis - $span / 2.0}]
-set row_m {}
-foreach slot $misc_row width $widths {
-    lassign $role($slot) model w l
-    set name x$slot
-    place_mos $name $model $w $l [expr {$x + $width / 2.0}] $misc_gate
-    lappend row_m $name $slot
-    set x [expr {$x + $width + $gap_device}]
-}
-
-set left_edge  [expr {min($first_n, $first_p) - [half_extent 1.0]}]
-set right_edge [expr {2 * $axis - $left_edge}]
+set left_edge  [expr {$axis - $widest_row / 2.0}]
+set right_edge [expr {$axis + $widest_row / 2.0}]
 
 # ---------------------------------------------------------------------------
 # Mirror row wiring
@@ -237,7 +244,7 @@ set right_edge [expr {2 * $axis - $left_edge}]
 foreach {name slot} $row_n {
     lassign $role($slot) model w l drain gate source
     stub $name S $rail_vss 0
-    if {$slot eq "dn"} {
+    if {[is_dummy $slot]} {
         stub $name D $rail_vss 0
         bridge $name S
         continue
@@ -255,6 +262,12 @@ foreach {name slot} $row_n {
 # ---------------------------------------------------------------------------
 foreach {name slot} $row_m {
     lassign $role($slot) model w l drain gate source
+    if {[is_dummy $slot]} {
+        track_add vss.u [stub $name S $track(vss.u)]
+        track_add vss.u [stub $name D $track(vss.u)]
+        bridge $name S
+        continue
+    }
     track_add $drain.l [stub $name D $track($drain.l)]
     track_add $source.u [stub $name S $track($source.u)]
     if {$gate eq "en"} {
@@ -269,8 +282,8 @@ foreach {name slot} $row_m {
 # ---------------------------------------------------------------------------
 foreach {name slot} $row_p {
     lassign $role($slot) model w l drain gate source
-    switch -- $slot {
-        dp {
+    switch -- [expr {[is_dummy $slot] ? "dummy" : $slot}] {
+        dummy {
             stub $name S $rail_vdda 0
             stub $name D $rail_vdda 0
             bridge $name S
@@ -344,9 +357,9 @@ set top_contact [expr {$level(iref) - $pitch_track}]
 
 # name  segments  length
 set resistors {
-    xrn3  7  12.0
+    xrn3  8  20.0
     xrn   2  10.0
-    xrp  10  11.5
+    xrp  10  19.0
 }
 
 set x [expr {$lane_nc + 1.00}]
@@ -371,12 +384,15 @@ foreach {name segments length} $resistors {
     set x [expr {$x + ($bx1 - $bx0) + 1.00}]
 }
 
-# nc to the top of xrn3, vss from its bottom to the rail
+# nc to the top of xrn3. Its vss end is at the top too, and drops to the
+# rail on metal2 over its own segment, clear of the metal1 joins.
 lassign $top(xrn3,0) px py
 wire1 $px $py $level(nc)
 via $px $level(nc)
-lassign $bottom(xrn3,6) vx vy
-wire1 $vx $vy $rail_vss
+lassign $top(xrn3,7) vx vy
+via $vx $vy
+rect metal2 [expr {$vx - 0.15}] $rail_vss [expr {$vx + 0.15}] $vy
+via $vx $rail_vss
 
 # iref and vbn on xrn
 lassign $top(xrn,0) ix iy
@@ -428,8 +444,8 @@ rect psubdiffcont [expr {$tie_x - 0.08}] [expr {$rail_vss - 0.08}] \
     [expr {$right_edge - 0.07}] [expr {$rail_vss + 0.08}]
 
 # vdda rail over an NWell tie strip
-set pmos_left  [expr {$first_p - [half_extent 1.0]}]
-set pmos_right [expr {2 * $axis - $pmos_left}]
+set pmos_left  [expr {$axis - [row_span $mirror_p] / 2.0}]
+set pmos_right [expr {$axis + [row_span $mirror_p] / 2.0}]
 rect metal1 $pmos_left [expr {$rail_vdda - $rail_half}] $dx [expr {$rail_vdda + $rail_half}]
 rect nsubdiff $pmos_left [expr {$rail_vdda - 0.15}] $pmos_right [expr {$rail_vdda + 0.15}]
 rect nsubdiffcont [expr {$pmos_left + 0.07}] [expr {$rail_vdda - 0.08}] \
