@@ -47,7 +47,7 @@ array set role {
     kt   {nmos  0.15  0.13   tail   enb    vss}
     kf1  {nmos  0.15  0.13   fold1  enb    vss}
     kf2  {nmos  0.15  0.13   fold2  enb    vss}
-    km   {nmos  0.15  0.13   mir    enb    vss}
+    km   {nmos  0.30  0.13   mir    enb    vss}
     ks2  {nmos  0.15  0.13   src2   enb    vss}
     sn1  {nmos  0.50  0.13   vbnf   fast   gtf}
     sn2  {nmos  0.50  0.13   gtf    fastb  vss}
