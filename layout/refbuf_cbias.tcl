@@ -384,8 +384,9 @@ foreach {name segments length} $resistors {
     set x [expr {$x + ($bx1 - $bx0) + 1.00}]
 }
 
-# nc to the top of xrn3. Its vss end is at the top too, and drops to the
-# rail on metal2 over its own segment, clear of the metal1 joins.
+# nc to the top of xrn3. An even count of segments fits the rows' height,
+# so its vss end is at the top too, and drops to the rail on metal2 over
+# its own segment, clear of the metal1 joins.
 lassign $top(xrn3,0) px py
 wire1 $px $py $level(nc)
 via $px $level(nc)
