@@ -147,6 +147,12 @@ foreach pass 1 2 3 4
       echo "wide_uv = $&rms"
     end
     setplot previous
+    if $bias_on = 1
+      set wr_singlescale
+      set wr_vecnames
+      option numdgt=7
+      wrdata noise.dat onoise_spectrum
+    end
     set tag = _wide_uv
     set unit = uV
     let scale = 1e6

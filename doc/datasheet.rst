@@ -185,7 +185,6 @@ its 10 % row, with 12.58 % at high_current (WAKE_CYCLES = 15), 11.26 % at
 slow_cold (15) and 11.14 % at high_current (0). Over 30 mismatch samples at
 tt with WAKE_CYCLES = 0 and 20 pF, settling takes 5.70 to 8.21 us and the
 READY margin is at least 1.78 us (seed 28).
-=======
 The divider's midpoint carries 10.3 pF of MIM. The lower half (5.05 pF)
 goes to VSS and the upper half (5.29 pF) to the divider's top, which the
 supply switch ties to VDDA when enabled, so supply ripple reaches vmid as
@@ -417,7 +416,6 @@ these.
 The two plots are rendered from the GDS of the run by scripts/layout_png.py.
 
 10 Area
-=======
 
 refbuf_ota and refbuf_cbias are drawn, and the sequencer's cells come from
 the stock flow. refbuf_div, refbuf_ibias and refbuf_park are not drawn yet,

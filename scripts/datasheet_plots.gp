@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# datasheet_plots.gp  wake-up and loop plots for the datasheet
+# datasheet_plots.gp  wake-up, loop and noise plots for the datasheet
 # ---------------------------------------------------------------------------
 # gnuplot -c scripts/datasheet_plots.gp SPEC_FOLDER OUT_FOLDER "RUN"
 # SPEC_FOLDER is the spec folder of a signoff run of signoff/refbuf.toml.
@@ -16,9 +16,10 @@ wake_file = spec . "/wake/tt/wake.dat"
 loop_5p   = spec . "/loop/tt_cload_5p_fast_0/loop.dat"
 loop_30p  = spec . "/loop/tt_cload_30p_fast_0/loop.dat"
 loop_30pf = spec . "/loop/tt_cload_30p_fast_1/loop.dat"
+noise_tt  = spec . "/noise/tt/noise.dat"
 
 # Every input must be there, so a plot never shows a stale or empty run
-do for [path in wake_file . " " . loop_5p . " " . loop_30p . " " . loop_30pf] {
+do for [path in wake_file . " " . loop_5p . " " . loop_30p . " " . loop_30pf . " " . noise_tt] {
     if (system("test -s " . path . " && echo yes") ne "yes") {
         print "datasheet_plots: missing " . path
         exit status 1
@@ -87,3 +88,20 @@ plot loop_5p   using 1:3 every ::1 with lines lw 2 title "5 pF", \
      loop_30p  using 1:3 every ::1 with lines lw 2 title "30 pF", \
      loop_30pf using 1:3 every ::1 with lines lw 2 dt 2 title "30 pF, fast leg on"
 unset multiplot
+
+# ---------------------------------------------------------------------------
+# Output noise density at tt, 20 pF
+# ---------------------------------------------------------------------------
+set output out . "/noise_tt.png"
+set size 1,1
+set title "Output noise density at VOUT, tt, 20 pF, fast leg off\n" . note
+set logscale xy
+set format x "1e%T"
+set format y "1e%T"
+set xrange [0.5:1e8]
+set yrange [*:*]
+set xlabel "frequency (Hz)"
+set ylabel "density (V/rtHz)"
+set arrow from 150, graph 0 to 150, graph 1 nohead dt 2
+set label "ECG band edge, 150 Hz" at 170, graph 0.92
+plot noise_tt using 1:2 every ::1 with lines lw 2 notitle
