@@ -234,8 +234,125 @@ of this project that shows the failure or its absence.
        cycle, and the run is lengthened to match.
      - settle, ready and ready_after_settle rows
 
-3 Open points
+3 Review of the built macro
+==========================
+
+The macro with every row of the specification met was read again as an ECG
+chip's designer would use it: output noise, loads across the whole 5 to
+30 pF range, a switched sampling capacitor on VOUT, 300 mismatch samples
+and a supply ramp with EN already high. The table below gives the findings
+that the noise, load and mismatch work removes. The others are listed in
+section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - high
+     - In 300 mismatch samples at tt two outputs sat at -9.0 and -10.0 mV,
+       with the NMOS mirror off and the amplifier's gain gone. At
+       low_current 2 of 30 samples had a unity-gain bandwidth under
+       500 kHz. Each folded branch carried 1.7 uA of a 6.7 uA folding
+       source, and the cascode bias references were single units of 1 and
+       2 um2.
+     - Folding sources sized so that each branch keeps at least 40 % of
+       its source at every corner (52 % at worst). Every cascode bias
+       reference is drawn from several units of the finger that copies
+       it.
+     - gain_mismatch, ugb_mismatch and error_mismatch, 30 samples at
+       low_current; branch_share in refbuf_margin.toml; make mismatch,
+       300 samples at tt and low_current (Reference buffer mismatch tails)
+   * - R15
+     - high
+     - No noise figure existed. The output gave 12.9 to 14.9 uV rms in the
+       ECG band, three quarters of it flicker noise of the 1 um PMOS
+       folding sources, and 125 to 145 uV rms from 0.5 Hz to 100 MHz,
+       mostly the 1 MOhm divider.
+     - Divider at 0.25 MOhm with four times the resistor body, a 10.6 pF
+       split MIM filter on vmid, a larger input pair, long folding sources
+       and a long NMOS mirror. The wideband row is met. The in-band row is
+       not: the flicker noise of the folding sources, the input pair and
+       the mirror stays above the 3 uV row after three recorded attempts
+       (Reference buffer design failures, section 6).
+     - noise_band and noise_wide at every corner; the noise bench's split
+       by device group
+   * - R16
+     - medium
+     - At 5 pF the wake-up overshoot reached 12.6 % at high_current,
+       because the input pair's gate charge kicked the 1 MOhm vmid node.
+     - The vmid filter divides the kick by about ten.
+     - overshoot_load, settle_load and ready_margin_load at 5 and 30 pF,
+       WAKE_CYCLES 0 and 15, every corner, on the core wake deck
+   * - R17
+     - medium
+     - A 2 pF sampling capacitor reset to 0 V and joined to VOUT kicked
+       vmid by 17.6 mV through the pair's gate, and VOUT took 1.32 us at
+       tt and 1.63 us at low_current to return within 0.1 %.
+     - The vmid filter holds the kick on vmid under 1 mV.
+     - kick bench and the kick_recovery row, every corner
+   * - R19
+     - low
+     - The NMOS cascode of the mirror's diode side was 87 mV into triode
+       at fast_hot, and the mirror 7 mV at low_current with the fast leg
+       on.
+     - The diode side has no cascode, the mirror is long and wide enough
+       for its VDSAT, and the vbcn replica stands on 160 um of rhigh.
+       Every saturated OTA and bias device keeps 50 mV of margin at every
+       corner with the fast leg off and on.
+     - sat_margin in refbuf_margin.toml; gain_fast at every corner
+
+4 Review of the plan's noise, mismatch and supply sections
+==========================================================
+
+The plan for this work was read by arithmetic alone by a reader with no
+part in it. The findings below changed the plan before design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - A separate precharge aims at 0.5·VDDA, but vmid settles to the
+       divider's own ratio. With 9 pF on 1 MOhm the residue would still be
+       out of band at READY in 15 to 27 % of parts at WAKE_CYCLES 0.
+     - The precharge needs no source of its own. The upper filter half
+       hangs from the divider's switched top, so vmid lands within a few
+       millivolts of the divider's value when the switch closes, and the
+       residue decays with 0.25 MOhm times the filter, 1.5 to 3.7 us over
+       the corners. Power-down pulls the top to VSS, so a short
+       power-down leaves no charge behind.
+     - settle_mismatch and ready_margin_mismatch, 30 samples at tt,
+       WAKE_CYCLES 0; the load rows at every corner
+   * - P4
+     - medium
+     - The divider's thermal floor and rhigh's flicker noise took the
+       in-band total to 3.3 to 3.5 uV against 3.0 uV.
+     - Divider at 0.25 MOhm with four times the body, about 1.2 uV in band.
+     - noise_band, divider group of the noise bench
+   * - P5
+     - medium
+     - A filter capacitor from vmid to VSS alone took the supply rejection
+       at 1 kHz under 40 dB.
+     - The filter is split into halves to the divider's top (VDDA when
+       enabled) and to VSS.
+     - psrr_gate, at least 40 dB at every corner
+
+5 Open points
 =============
 
-The divider's thermal noise has no row yet and belongs to the later noise
-budget of the ECG channel.
+A supply ramp with EN high from the start (R13) and the model's settling
+for good (R18) are not built yet. The layout findings R20 to R24 wait for
+the drawing of the divider, the current source and the clamps. The in-band
+noise row stays unmet with its best figure in signoff/pending.
