@@ -533,89 +533,112 @@ lassign [entry_waveform 0.03 0.0] times columns
 set figures [measure::wake_entry_figures $times [dict get $columns vout] [dict get $columns en_a] \
     [dict get $columns fast_a] [dict get $columns idd] 0.5 1.2]
 check entry_wake_overshoot [near [dict get $figures wake_us] $expected 1e-4]
+check entry_settle_overshoot [near [dict get $figures settle_us] \
+    [expr {3.0 + 0.3 * log(0.03 / (0.001 * 0.6003))}] 5e-3]
 lassign [entry_waveform 0.0 1.0] times columns
 must_fail entry_fast_at_end {measure::wake_entry_figures $times [dict get $columns vout] \
     [dict get $columns en_a] [dict get $columns fast_a] [dict get $columns idd] 0.5 1.2}
 must_fail entry_no_en_a {measure::wake_entry_figures $times [dict get $columns vout] \
     [dict get $columns fast_a] [dict get $columns fast_a] [dict get $columns idd] 0.5 1.2}
 
+# value_at and decay_tau: residues of either sign, tau 2.5 us and 5 us
+check value_at_known [near [measure::value_at {0 1 2} {0 0.4 1.2} 1.25] 0.6 1e-12]
+check value_at_sample [near [measure::value_at {0 1 2} {0 0.4 1.2} 1] 0.4 1e-12]
+must_fail value_at_before {measure::value_at {1 2} {0 1} 0.5}
+must_fail value_at_after {measure::value_at {1 2} {0 1} 2.5}
+lassign [sampled 5e-9 30e-6 {0.6 - 0.004 * exp(-$t / 2.5e-6)}] times values
+check decay_below [near [measure::decay_tau $times $values 0.6 2e-6] 2.5e-6 5e-9]
+lassign [sampled 5e-9 30e-6 {0.6 + 0.004 * exp(-$t / 5e-6)}] times values
+check decay_above [near [measure::decay_tau $times $values 0.6 2e-6] 5e-6 5e-9]
+must_fail decay_no_residue {measure::decay_tau $times $values 0.6 29.9e-6}
+lassign [sampled 5e-9 3e-6 {0.6 + 0.004 * exp(-$t / 5e-6)}] times values
+must_fail decay_too_short {measure::decay_tau $times $values 0.6 1e-6}
+
 # core_step_parameters on a written core_steps table: en_a crosses at 1 us,
-# the bias current ramps to 0.5 uA by 1.5 us, bias_ok rises at 1.6 us, vmid
-# has tau 0.2 us and a 20 mV bump at 4 us, VOUT slews at 0.3 V/us from
-# 2 us (0.55 us after 90 % of the current) to 0.5997 V, is kicked
-# at 16 us (tau 0.2 us), steps to 0.5999 V with fast_a at 20 us, is kicked
-# at 32 us (tau 0.15 us) and falls with tau 50 ns from 36 us. The supply
-# draws 16.5 uA, 21.5 uA with fast_a and 2.3 nA in power-down.
-proc steps_waveform {path kick_at} {
+# the bias current ramps to 0.5 uA by 1.5 us, bias_ok rises at 1.6 us,
+# vmid lands 10 mV under 0.5998 V and decays with tau_div, and is lifted by
+# 0.5 mV where the slew ends. VOUT slews at 0.3 V/us from 2 us (0.55 us
+# after 90 % of the current) to 0.5997 V, is kicked at 26 us (tau 0.2 us),
+# steps to 0.5999 V with fast_a at 30 us, is kicked at 40 us (tau 0.15 us),
+# steps by 1.2 mV when fast_a falls at 44 us and falls with tau 50 ns from
+# 48 us. The supply draws 16.5 uA, 21.5 uA with fast_a and 2.3 nA in
+# power-down.
+proc steps_waveform {path kick_at tau_div} {
     set text "time v(vout) v(vdda) i(Vdda) v(kick) v(en_a) v(fast_a) v(bias_ok) v(xdut.xloop.vmid) @n.xdut.xloop.xibias.xp3.nsg13_lv_pmos\[ids\]\n"
-    for {set index 0} {$index <= 10000} {incr index} {
+    set slew_end [expr {2e-6 + (0.5997 - 0.3e6 * 0.2e-6) / 0.3e6}]
+    for {set index 0} {$index <= 17600} {incr index} {
         set t [expr {$index * 5e-9}]
-        set on [expr {[edge $t 1e-6] - [edge $t 36e-6]}]
-        set fast [expr {[edge $t 20e-6] - [edge $t 36e-6]}]
-        set kick [expr {0.4 - 0.2 * [edge $t $kick_at] - 0.2 * [edge $t 32e-6]}]
-        set bias [expr {$t < 1e-6 || $t > 36e-6 ? 0.0 : 0.5e-6 * min(($t - 1e-6) / 0.5e-6, 1.0)}]
-        set bump [expr {abs($t - 4e-6) > 2e-6 ? 0.0 : 0.02 * exp(-((($t - 4e-6) / 0.2e-6) ** 2))}]
-        set vmid [expr {$t < 1e-6 ? 0.0 : 0.6 * (1 - exp(-($t - 1e-6) / 0.2e-6)) + $bump}]
+        set on [expr {[edge $t 1e-6] - [edge $t 48e-6]}]
+        set fast [expr {[edge $t 30e-6] - [edge $t 44e-6]}]
+        set kick [expr {0.4 - 0.2 * [edge $t $kick_at] - 0.2 * [edge $t 40e-6]}]
+        set bias [expr {$t < 1e-6 || $t > 48e-6 ? 0.0 : 0.5e-6 * min(($t - 1e-6) / 0.5e-6, 1.0)}]
+        set residue [expr {-0.01 * exp(-($t - 1e-6) / $tau_div)}]
+        if {$t >= $slew_end} {
+            set residue [expr {$residue + 0.0005 * exp(-($t - $slew_end) / $tau_div)}]
+        }
+        set vmid [expr {$t < 1e-6 ? 0.0 : 0.5998 + $residue}]
         if {$t < 2e-6} {
             set vout 0.0
         } elseif {$t < $kick_at} {
             set vout [expr {min(0.3e6 * ($t - 2e-6), 0.5997)}]
-        } elseif {$t < 20e-6} {
+        } elseif {$t < 30e-6} {
             set vout [expr {0.5997 - 0.01 * exp(-($t - $kick_at) / 0.2e-6)}]
-        } elseif {$t < 32e-6} {
-            set vout [expr {0.5999 - 0.0002 * exp(-($t - 20e-6) / 0.1e-6)}]
-        } elseif {$t < 36e-6} {
-            set vout [expr {0.5999 - 0.01 * exp(-($t - 32e-6) / 0.15e-6)}]
+        } elseif {$t < 40e-6} {
+            set vout [expr {0.5999 - 0.0002 * exp(-($t - 30e-6) / 0.1e-6)}]
+        } elseif {$t < 44.0025e-6} {
+            set vout [expr {0.5999 - 0.01 * exp(-($t - 40e-6) / 0.15e-6)}]
+        } elseif {$t < 48e-6} {
+            set vout [expr {0.5997 + 0.0014 * exp(-max($t - 44.03e-6, 0.0) / 0.2e-6)}]
         } else {
-            set vout [expr {0.5999 * exp(-($t - 36e-6) / 50e-9)}]
+            set vout [expr {0.5997 * exp(-($t - 48e-6) / 50e-9)}]
         }
-        set idd [expr {$t < 1.5e-6 || $t > 36e-6 ? 2.3e-9 : ($t < 20e-6 ? 16.5e-6 : 21.5e-6)}]
+        set idd [expr {$t < 1.5e-6 || $t > 48e-6 ? 2.3e-9 : ($t < 30e-6 || $t > 44e-6 ? 16.5e-6 : 21.5e-6)}]
         append text [format "%.9e %.9e 1.2 %.9e %.6e %.6e %.6e %.6e %.9e %.9e\n" $t $vout \
             [expr {-$idd}] $kick [expr {1.2 * $on}] [expr {1.2 * $fast}] [expr {1.2 * [edge $t 1.6e-6]}] $vmid $bias]
     }
     write_file $path $text
 }
-steps_waveform [file join $scratch steps.dat] 16e-6
+steps_waveform [file join $scratch steps.dat] 26e-6 2.5e-6
 set parameters [measure::core_step_parameters [measure::read_table [file join $scratch steps.dat]] 1.2]
 foreach {name expected tolerance} {
-    T_START_US 0.45 0.002  T_DRIVE_US 0.55 0.002  KICK_MV 20 0.05
-    T_BIAS_OK_US 0.6 0.002  TAU_DIV_US 0.2 0.002
+    T_START_US 0.45 0.002  T_DRIVE_US 0.55 0.002  T_BIAS_OK_US 0.6 0.002
+    LAND_MV -10 0.02  TAU_DIV_US 2.5 0.005  KICK_MV 0.5 0.01
     TAU_NORMAL_US 0.2 0.002  TAU_FAST_US 0.15 0.002  SLEW_NORMAL_VUS 0.3 0.001
-    ERROR_MV -0.3 0.001  FAST_STEP_MV 0.2 0.001  IDD_ON_UA 16.5 0.001
-    IDD_FAST_UA 5.0 0.001  IDD_PD_NA 2.3 0.001  TAU_PD_NS 50 1
+    ERROR_MV -0.3 0.001  FAST_STEP_MV 0.2 0.001  FAST_OFF_MV 1.2 0.01
+    IDD_ON_UA 16.5 0.001  IDD_FAST_UA 5.0 0.001  IDD_PD_NA 2.3 0.001  TAU_PD_NS 50 1
 } {
     check steps_[string tolower $name] [expr {[dict exists $parameters $name]
         && [near [dict get $parameters $name] $expected $tolerance]}]
 }
-steps_waveform [file join $scratch steps.dat] 60e-6
+steps_waveform [file join $scratch steps.dat] 26e-6 6e-6
+must_fail steps_residue_left {measure::core_step_parameters [measure::read_table [file join $scratch steps.dat]] 1.2}
+steps_waveform [file join $scratch steps.dat] 60e-6 2.5e-6
 must_fail steps_no_kick {measure::core_step_parameters [measure::read_table [file join $scratch steps.dat]] 1.2}
 check case_model_steps_no_bias.dat [file exists [file join $cases model_steps_no_bias.dat]]
 must_fail steps_no_bias {measure::core_step_parameters [measure::read_table [file join $cases model_steps_no_bias.dat]] 1.2}
 
-# core_fast_parameters: 0.45 V/us, a step of step_mv held for 30 ns when
-# fast_a falls at 13 us (then tau 0.2 us), and en_a and fast_a apart
-proc fast_waveform {path fast_at step_mv} {
-    set text "time v(vout) v(en_a) v(fast_a)\n"
-    for {set index 0} {$index <= 3800} {incr index} {
+# core_fast_parameters: 0.45 V/us from 1.5 us, en_a and fast_a together or
+# apart, and a run that stops before VOUT reaches 60 % of mid-supply
+proc fast_waveform {path fast_at slope stop} {
+    set text "time v(vout) v(vdda) v(en_a) v(fast_a)\n"
+    for {set index 0} {$index * 5e-9 <= $stop} {incr index} {
         set t [expr {$index * 5e-9}]
-        set vout [expr {min(0.45e6 * max($t - 1.5e-6, 0.0), 0.5999)}]
-        if {$t > 13.0025e-6} {
-            set vout [expr {$vout + 1e-3 * $step_mv * exp(-max($t - 13.03e-6, 0.0) / 0.2e-6)}]
-        }
-        set fast [expr {[edge $t $fast_at] - [edge $t 13e-6]}]
-        append text [format "%.9e %.9e %.6e %.6e\n" $t $vout [expr {1.2 * [edge $t 1e-6]}] [expr {1.2 * $fast}]]
+        set vout [expr {min($slope * max($t - 1.5e-6, 0.0), 0.5999)}]
+        append text [format "%.9e %.9e 1.2 %.6e %.6e\n" $t $vout [expr {1.2 * [edge $t 1e-6]}] \
+            [expr {1.2 * [edge $t $fast_at]}]]
     }
     write_file $path $text
 }
-fast_waveform [file join $scratch fast.dat] 1e-6 1.2
+fast_waveform [file join $scratch fast.dat] 1e-6 0.45e6 7e-6
 set parameters [measure::core_fast_parameters [measure::read_table [file join $scratch fast.dat]] 1.2]
 check fast_slew [near [dict get $parameters SLEW_FAST_VUS] 0.45 0.001]
-check fast_off_step [near [dict get $parameters FAST_OFF_MV] 1.2 0.01]
-fast_waveform [file join $scratch fast.dat] 1e-6 -0.8
+fast_waveform [file join $scratch fast.dat] 1e-6 0.225e6 7e-6
 set parameters [measure::core_fast_parameters [measure::read_table [file join $scratch fast.dat]] 1.2]
-check fast_off_step_down [near [dict get $parameters FAST_OFF_MV] -0.8 0.01]
-fast_waveform [file join $scratch fast.dat] 3e-6 1.2
+check fast_slew_half [near [dict get $parameters SLEW_FAST_VUS] 0.225 0.001]
+fast_waveform [file join $scratch fast.dat] 3e-6 0.45e6 7e-6
 must_fail fast_apart {measure::core_fast_parameters [measure::read_table [file join $scratch fast.dat]] 1.2}
+fast_waveform [file join $scratch fast.dat] 1e-6 0.45e6 2e-6
+must_fail fast_short {measure::core_fast_parameters [measure::read_table [file join $scratch fast.dat]] 1.2}
 
 check case_model_wake_garbled.dat [file exists [file join $cases model_wake_garbled.dat]]
 must_fail model_wake_garbled {measure::read_table [file join $cases model_wake_garbled.dat]}

@@ -7,17 +7,17 @@ refbuf core wake-up with the fast leg on for the model
 .include $ROOT/cells/refbuf_core.spice
 
 * en_a and fast_a rise together at 1 us from the parked state, as the
-* sequencer raises them when WAKE_CYCLES is above zero. fast_a falls once
-* VOUT has settled, for the step that the fast leg leaves when it turns off.
-.param t_on  = 1u
-.param t_off = 13u
+* sequencer raises them when WAKE_CYCLES is above zero. Only the slew is
+* taken here, so the run stops once VOUT is past 60 % of mid-supply even at
+* slow_cold. The step when the fast leg turns off comes from core_steps.
+.param t_on = 1u
 
 * ---------------------------------------------------------------------------
 * Supply, drive and load
 * ---------------------------------------------------------------------------
 Vdda   vdda   0  {vdd}
 Vena   ena_s  0  pwl(0 0 {t_on} 0 {t_on+2n} {vddd})
-Vfast  fast_s 0  pwl(0 0 {t_on} 0 {t_on+2n} {vddd} {t_off} {vddd} {t_off+2n} 0)
+Vfast  fast_s 0  pwl(0 0 {t_on} 0 {t_on+2n} {vddd})
 * logic inputs through 1 kOhm and 20 fF of wire, as in pd.sp
 Rena   ena_s  en_a    1k
 Rfast  fast_s fast_a  1k
@@ -30,12 +30,12 @@ Xdut   vdda 0 en_a fast_a vout bias_ok refbuf_core
 
 .control
 set num_threads=1
-save v(vout) v(en_a) v(fast_a)
-tran 5n 19u 0 10n
+save v(vout) v(vdda) v(en_a) v(fast_a)
+tran 5n 7u 0 10n
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata core_fast.dat v(vout) v(en_a) v(fast_a)
+wrdata core_fast.dat v(vout) v(vdda) v(en_a) v(fast_a)
 .endc
 .end

@@ -6,22 +6,26 @@ refbuf core wake-up, small steps, fast leg and power-down for the model
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/refbuf_core.spice
 
-* en_a rises at 1 us from the parked state, fast_a rises at 20 us and both
-* fall at 36 us. Each phase gets 15 us, over twice the slowest wake-up.
-* Power-down gets 40 us and its current is taken over the last 10 us, as
-* in pd.sp, because the leakage settles slowly.
+* en_a rises at 1 us from the parked state and vmid lands a few mV under
+* its final value. The first phase lasts 25 us, so that the residue, which
+* decays with up to 3.7 us over the corners, is under 15 uV in the settled
+* window before the kick. The kick and the fast leg then need only the
+* loop, a few hundred ns. fast_a rises at 30 us and falls at 44 us, and
+* en_a falls at 48 us. Power-down gets 40 us and its current is taken over
+* the last 10 us, as in pd.sp, because the leakage settles slowly.
 .param t_on   = 1u
-.param t_kick = 16u
-.param t_fast = 20u
-.param t_fkck = 32u
-.param t_off  = 36u
+.param t_kick = 26u
+.param t_fast = 30u
+.param t_fkck = 40u
+.param t_foff = 44u
+.param t_off  = 48u
 
 * ---------------------------------------------------------------------------
 * Supply, drive and load
 * ---------------------------------------------------------------------------
 Vdda   vdda   0  {vdd}
 Vena   ena_s  0  pwl(0 0 {t_on} 0 {t_on+2n} {vddd} {t_off} {vddd} {t_off+2n} 0)
-Vfast  fast_s 0  pwl(0 0 {t_fast} 0 {t_fast+2n} {vddd} {t_off} {vddd} {t_off+2n} 0)
+Vfast  fast_s 0  pwl(0 0 {t_fast} 0 {t_fast+2n} {vddd} {t_foff} {vddd} {t_foff+2n} 0)
 * logic inputs through 1 kOhm and 20 fF of wire, as in pd.sp
 Rena   ena_s  en_a    1k
 Rfast  fast_s fast_a  1k
@@ -44,7 +48,7 @@ Xdut   vdda 0 en_a fast_a vout bias_ok refbuf_core
 set num_threads=1
 save v(vout) v(vdda) i(Vdda) v(kick) v(en_a) v(fast_a) v(bias_ok) v(xdut.xloop.vmid)
 + @n.xdut.xloop.xibias.xp3.nsg13_lv_pmos[ids]
-tran 5n 76u 0 10n
+tran 5n 88u 0 10n
 
 set wr_singlescale
 set wr_vecnames
