@@ -38,7 +38,7 @@ proc substitute {text name pairs} {
 
 # The order of the model's own parameter list
 set parameter_names {
-    T_START_US T_DRIVE_US T_BIAS_OK_US TAU_DIV_US TAU_NORMAL_US TAU_FAST_US
+    T_START_US T_DRIVE_US T_BIAS_OK_US LAND_MV TAU_DIV_US TAU_NORMAL_US TAU_FAST_US
     SLEW_NORMAL_VUS SLEW_FAST_VUS KICK_MV ERROR_MV FAST_STEP_MV FAST_OFF_MV
     IDD_ON_UA IDD_FAST_UA IDD_PD_NA TAU_PD_NS
 }
@@ -222,6 +222,8 @@ foreach {name value} [list \
     wake_error_pct        $error \
     wake_model_us         [dict get $modelled wake_us] \
     wake_transistors_us   [dict get $measured wake_us] \
+    settle_model_us       [dict get $modelled settle_us] \
+    settle_transistors_us [dict get $measured settle_us] \
     settled_model_mv      [dict get $modelled settled_mv] \
     settled_transistors_mv [dict get $measured settled_mv] \
     slew_model_vus        [dict get $modelled slew_vus] \

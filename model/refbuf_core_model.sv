@@ -10,6 +10,7 @@ module refbuf_core_model #(
   parameter real T_DRIVE_US      = 0.348,
   parameter real T_BIAS_OK_US    = 0.4947,
   // divider and loop
+  parameter real LAND_MV         = 0.0,
   parameter real TAU_DIV_US      = 0.1854,
   parameter real TAU_NORMAL_US   = 0.1772,
   parameter real TAU_FAST_US     = 0.1362,
@@ -96,10 +97,6 @@ module refbuf_core_model #(
   // -------------------------------------------------------------------------
   // Supply current
   // -------------------------------------------------------------------------
-  always @(negedge fast_a)
-    if (en_a && driving)
-      vout_node = vout_node + 1.0e-3 * FAST_OFF_MV;
-
   always @*
     if (!en_a)
       idd = 1.0e-9 * IDD_PD_NA;
@@ -109,17 +106,31 @@ module refbuf_core_model #(
       idd = 1.0e-6 * (IDD_ON_UA + (fast_a ? IDD_FAST_UA : 0.0));
 
   // -------------------------------------------------------------------------
+  // Divider
+  // -------------------------------------------------------------------------
+  // The filter's upper half hangs from the switched top of the divider, so
+  // vmid lands at 0.5*VDDA + LAND_MV within nanoseconds of the rise of en_a.
+  // The residue then decays with the filter's time constant TAU_DIV_US. In
+  // power-down vmid falls to VSS.
+  //
+  // When the input pair first leaves its slew and shares the tail again, its
+  // gate charge moves vmid once by KICK_MV, which VOUT follows.
+  always @(posedge en_a)
+    vmid = 0.5 * vdda + 1.0e-3 * LAND_MV;
+
+  function automatic real divider_step(input real node, input real supply, input logic on);
+    real settled;
+    settled = on ? 0.5 * supply : 0.0;
+    return settled + (node - settled) * $exp(-STEP_NS / (1000.0 * TAU_DIV_US));
+  endfunction
+
+  // -------------------------------------------------------------------------
   // Output
   // -------------------------------------------------------------------------
-  // Each step moves vmid towards 0.5*VDDA with the divider's time constant,
-  // and VOUT towards its settled value with the loop's time constant, at no
-  // more than the slew rate. In power-down both are pulled to VSS.
-  //
-  // Two steps come from charge of the OTA rather than from the loop. When
-  // the input pair first leaves its slew and shares the tail again, the
-  // gate charge that it gives up lifts vmid by KICK_MV, which VOUT follows
-  // as the wake-up overshoot. When the fast leg turns off, its inner nodes step
-  // and VOUT moves by FAST_OFF_MV, which the loop then removes.
+  // Each step moves VOUT towards vmid plus its settled error with the loop's
+  // time constant, at no more than the slew rate. In power-down VOUT is
+  // pulled to VSS. When the fast leg turns off, its inner nodes step and VOUT
+  // moves by FAST_OFF_MV, which the loop then removes.
   real target;
   real error;
   real slew;
@@ -127,30 +138,31 @@ module refbuf_core_model #(
   real step;
 
   always #(STEP_NS) begin
-    if (!en_a) begin
-      vmid      = vmid * $exp(-STEP_NS / (1000.0 * TAU_DIV_US));
+    vmid = divider_step(vmid, vdda, en_a);
+    if (!en_a)
       vout_node = vout_node * $exp(-STEP_NS / TAU_PD_NS);
-    end else begin
-      vmid = 0.5 * vdda + (vmid - 0.5 * vdda) * $exp(-STEP_NS / (1000.0 * TAU_DIV_US));
-      if (driving) begin
-        target = vmid - 0.5 * vdda + final_value(vdda, fast_a);
-        error  = target - vout_node;
-        tau    = 1000.0 * (fast_a ? TAU_FAST_US : TAU_NORMAL_US);
-        slew   = 1.0e-3 * (fast_a ? SLEW_FAST_VUS : SLEW_NORMAL_VUS);
-        step   = error * (1.0 - $exp(-STEP_NS / tau));
-        if (step > slew * STEP_NS) begin
-          step    = slew * STEP_NS;
-          slewing = 1'b1;
-        end else if (step < -slew * STEP_NS) begin
-          step    = -slew * STEP_NS;
-          slewing = 1'b1;
-        end else if (slewing && !kicked) begin
-          kicked = 1'b1;
-          vmid   = vmid + 1.0e-3 * KICK_MV;
-        end
-        vout_node = vout_node + step;
+    else if (driving) begin
+      target = vmid - 0.5 * vdda + final_value(vdda, fast_a);
+      error  = target - vout_node;
+      tau    = 1000.0 * (fast_a ? TAU_FAST_US : TAU_NORMAL_US);
+      slew   = 1.0e-3 * (fast_a ? SLEW_FAST_VUS : SLEW_NORMAL_VUS);
+      step   = error * (1.0 - $exp(-STEP_NS / tau));
+      if (step > slew * STEP_NS) begin
+        step    = slew * STEP_NS;
+        slewing = 1'b1;
+      end else if (step < -slew * STEP_NS) begin
+        step    = -slew * STEP_NS;
+        slewing = 1'b1;
+      end else if (slewing && !kicked) begin
+        kicked = 1'b1;
+        vmid   = vmid + 1.0e-3 * KICK_MV;
       end
+      vout_node = vout_node + step;
     end
   end
+
+  always @(negedge fast_a)
+    if (en_a && driving)
+      vout_node = vout_node + 1.0e-3 * FAST_OFF_MV;
 
 endmodule

@@ -94,6 +94,14 @@ proc read_set {path defaults} {
   if {[dict size $values] == 0} {
     stop "$path: no parameter given"
   }
+
+  # A set written before a parameter was added must not fall back on the
+  # model's default for it. STEP_NS is the model's own time step.
+  foreach name [dict keys $defaults] {
+    if {$name ne "STEP_NS" && ![dict exists $values $name]} {
+      stop "$path: no value for $name"
+    }
+  }
   return $values
 }
 
