@@ -250,49 +250,92 @@ Behaviour                 Equation or event
 Bias start                current up T_START_US after en_a, bias_ok after
                           T_BIAS_OK_US
 OTA start                 VOUT driven T_DRIVE_US after the current is up
-Divider                   vmid approaches 0.5·VDDA with TAU_DIV_US
+Divider                   vmid lands at 0.5·VDDA + LAND_MV on the rise of
+                          en_a, and the residue decays with TAU_DIV_US
 Loop                      VOUT approaches vmid + ERROR_MV (+ FAST_STEP_MV
                           with fast_a) with TAU_NORMAL_US or TAU_FAST_US
 Slew                      at most SLEW_NORMAL_VUS or SLEW_FAST_VUS
-End of slew               vmid lifted once by KICK_MV
+End of slew               vmid moved once by KICK_MV
 Fast leg off              VOUT steps by FAST_OFF_MV when fast_a falls
 Supply current            IDD_ON_UA, plus IDD_FAST_UA with fast_a, IDD_PD_NA
                           in power-down
-Power-down                VOUT pulled to VSS with TAU_PD_NS
+Power-down                VOUT and vmid pulled to VSS with TAU_PD_NS and
+                          TAU_DIV_US
 ========================  =====================================================
 
 The model bench measures every parameter on the transistors of its corner
-in two short decks (benches/model), runs the model with the sequencer RTL
-in Icarus, runs the transistor wake-up at WAKE_CYCLES = 0 once more, and
+in two decks (benches/model), runs the model with the sequencer RTL in
+Icarus, runs the transistor wake-up at WAKE_CYCLES = 0 once more, and
 compares the time from en_a to the first entry of VOUT into ±0.1 % of its
 final value. WAKE_CYCLES = 0 is used because the time then depends on the
-model's start, divider, slew and bandwidth alone. The table below gives the
-figures of the model bench at tt in the run of section 5.
+model's start, divider, slew and bandwidth alone.
+
+core_steps gives the first phase 25 us, because the vmid residue decays
+with up to 3.7 us over the corners, and stops if the residue left at the
+start of its settled window is above 20 uV. The divider's parameters come
+from vmid in that phase. TAU_DIV_US is the time for the residue to fall to
+1/e of itself, from 1 us after the end of the slew. LAND_MV is vmid when
+the bias current reaches 90 %, before the OTA's gates draw on vmid, taken
+back to en_a along that decay. KICK_MV is the residue at the end of the
+slew, from the decay taken back to that point, less the landing decayed to
+it. The slew ends where the model's does, one slew rate times
+TAU_NORMAL_US under the settled value. core_fast gives the slew with the
+fast leg on, and core_steps the step when the fast leg turns off.
+
+The table below gives the parameters at three corners from ``signoff sim
+signoff/refbuf.toml model --corner tt,slow_cold,fast_hot --schematic -j 2``
+at commit c5a8f9c, with every block from its schematic. These are the sets
+in model/params, which the sequencer bench uses.
+
+=================  ==========  ==========  ==========
+Parameter          tt          slow_cold   fast_hot
+=================  ==========  ==========  ==========
+T_START_US         0.5123      1.108       0.1945
+T_DRIVE_US         0.4080      0.6445      0.1720
+T_BIAS_OK_US       0.4854      0.9218      0.1768
+LAND_MV            -13.22      -11.26      -17.45
+TAU_DIV_US         2.610       3.763       1.540
+KICK_MV            1.064       1.583       1.340
+TAU_NORMAL_US      0.1472      0.2057      0.0865
+TAU_FAST_US        0.0927      0.1353      0.0552
+SLEW_NORMAL_VUS    0.4273      0.2758      0.8326
+SLEW_FAST_VUS      0.5896      0.3696      1.112
+ERROR_MV           0.2130      0.6923      -0.2361
+FAST_STEP_MV       0.3775      0.3620      0.5558
+FAST_OFF_MV        -2.628      -2.143      -4.216
+IDD_ON_UA          26.03       17.46       49.89
+IDD_FAST_UA        10.50       6.901       20.72
+IDD_PD_NA          3.243       0.2647      96.82
+TAU_PD_NS          60.19       89.77       49.29
+=================  ==========  ==========  ==========
+
+The next table gives the wake-up figures of the same run at tt. The time to
+settle for good is the last entry into the band.
 
 ==========================================  =====  ===========
 Figure                                      Model  Transistors
 ==========================================  =====  ===========
-en_a to VOUT within 0.1 % (us)              3.002  3.125
-Time error (%), limit 10                    3.95
-Settled VOUT minus 0.5·VDDA (mV)            -0.28  -0.28
-Slew, 20 to 60 % of VOUT (V/us)             0.305  0.305
-Enabled VDDA current (uA)                   16.53  16.53
+en_a to VOUT within 0.1 % (us)              7.662  7.621
+Time error (%), limit 10                    0.53
+en_a to VOUT within 0.1 % for good (us)     7.662  7.621
+Settled VOUT minus 0.5·VDDA (mV)            0.206  0.208
+Slew, 20 to 60 % of VOUT (V/us)             0.427  0.427
+Enabled VDDA current (uA)                   26.03  26.03
 ==========================================  =====  ===========
 
-The settled value, slew and current agree exactly because the model takes
-them from the core decks of the same corner, and the wake-up differs from
-those decks only in what drives en_a. The parameters at tt were T_START_US
-0.524, T_DRIVE_US 0.348, T_BIAS_OK_US 0.495, TAU_DIV_US 0.185,
-TAU_NORMAL_US 0.177, TAU_FAST_US 0.136, SLEW_FAST_VUS 0.453, KICK_MV 27.3,
-FAST_OFF_MV 1.00, IDD_FAST_UA 6.08, IDD_PD_NA 2.33 and TAU_PD_NS 57.0.
+The time error was 0.90 % at slow_cold (9.690 us against 9.604 us) and
+0.30 % at fast_hot (4.877 us against 4.863 us). At every corner VOUT
+stays in the band once it has entered it, so the time to settle for good
+equals the first entry.
 
-The model bench was also run at slow_cold and fast_hot by ``make
-model-params`` on 2026-12-25, with the same code as the run of section 5.
-The time error was 5.21 % at slow_cold (4.44 us against 4.68 us) and
-1.23 % at fast_hot (1.70 us against 1.68 us). Those runs wrote the
-parameter sets in model/params, which the sequencer bench uses. The model
-is not meant for the overshoot. Its lift of vmid gives a peak of about
-2 mV at tt, where the transistors give 21 mV.
+The settled value, slew and current agree closely because the model takes
+them from the core decks of the same corner, and the wake-up differs from
+those decks only in what drives en_a. The wake-up is set by the vmid
+residue, not by the loop. At tt vmid lands about 11 mV under its final
+value and stays there until the bias is up, the OTA's gates take about
+2 mV more as it starts, and the slew gives that back. The residue is still
+2.3 mV 4 us after en_a, against 0.6 mV of band. The model is not meant for
+the overshoot or for vmid during the slew.
 
 7 Sequencer verification
 ========================

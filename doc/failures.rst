@@ -394,3 +394,20 @@ runs of the noise, margin and loop benches.
      - Recovery is the last zero crossing of VOUT's distance outside the
        band, which exists because VOUT always drops out of the band when
        the switch closes.
+   * - The model bench stopped at tt with "not settled from 1.1e-5 to
+       1.3e-5: spread 0.14 mV over 0.1 mV" (model bench, schematic)
+     - vmid lands about 11 mV under its final value when the divider
+       switch closes, and the residue decays with the filter's 2.6 us. Each
+       phase of core_steps gave VOUT 15 us, so VOUT still moved in the
+       settled window, and the model, whose vmid rose with the 63 % time of
+       the landing (11.5 ns), carried no residue at all.
+     - core_steps gives the first phase 25 us and stops when the residue
+       left at its settled window is above 20 uV. The model lands vmid at
+       0.5·VDDA + LAND_MV and lets the residue decay with TAU_DIV_US, timed
+       as its fall to 1/e after the slew. model_wake came to 0.53 % at tt.
+   * - KICK_MV, read as vmid's peak over its final value, no longer saw the
+       input pair's gate charge (model bench, schematic)
+     - With the filter, vmid stays under its final value until the residue
+       has gone, so the peak is that of unrelated steps.
+     - KICK_MV is the residue at the end of the slew, from the decay taken
+       back to that point, less the landing decayed to it.

@@ -6,27 +6,27 @@
 // The defaults are the typical set, model/params/tt.params.
 module refbuf_core_model #(
   // bias start-up
-  parameter real T_START_US      = 0.5239,
-  parameter real T_DRIVE_US      = 0.348,
-  parameter real T_BIAS_OK_US    = 0.4947,
+  parameter real T_START_US      = 0.5123,
+  parameter real T_DRIVE_US      = 0.408,
+  parameter real T_BIAS_OK_US    = 0.4854,
   // divider and loop
-  parameter real LAND_MV         = 0.0,
-  parameter real TAU_DIV_US      = 0.1854,
-  parameter real TAU_NORMAL_US   = 0.1772,
-  parameter real TAU_FAST_US     = 0.1362,
-  parameter real SLEW_NORMAL_VUS = 0.305,
-  parameter real SLEW_FAST_VUS   = 0.4533,
-  parameter real KICK_MV         = 27.32,
+  parameter real LAND_MV         = -13.22,
+  parameter real TAU_DIV_US      = 2.61,
+  parameter real TAU_NORMAL_US   = 0.1472,
+  parameter real TAU_FAST_US     = 0.09275,
+  parameter real SLEW_NORMAL_VUS = 0.4273,
+  parameter real SLEW_FAST_VUS   = 0.5896,
+  parameter real KICK_MV         = 1.064,
   // settled value
-  parameter real ERROR_MV        = -0.2803,
-  parameter real FAST_STEP_MV    = -0.001989,
-  parameter real FAST_OFF_MV     = 0.9981,
+  parameter real ERROR_MV        = 0.213,
+  parameter real FAST_STEP_MV    = 0.3775,
+  parameter real FAST_OFF_MV     = -2.628,
   // supply current
-  parameter real IDD_ON_UA       = 16.53,
-  parameter real IDD_FAST_UA     = 6.078,
-  parameter real IDD_PD_NA       = 2.33,
+  parameter real IDD_ON_UA       = 26.03,
+  parameter real IDD_FAST_UA     = 10.5,
+  parameter real IDD_PD_NA       = 3.243,
   // power-down clamp
-  parameter real TAU_PD_NS       = 56.96,
+  parameter real TAU_PD_NS       = 60.19,
   parameter real STEP_NS         = 5.0
 ) (
   input  real  vdda,
