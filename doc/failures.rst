@@ -404,7 +404,8 @@ runs of the noise, margin and loop benches.
      - core_steps gives the first phase 25 us and stops when the residue
        left at its settled window is above 20 uV. The model lands vmid at
        0.5·VDDA + LAND_MV and lets the residue decay with TAU_DIV_US, timed
-       as its fall to 1/e after the slew. model_wake came to 0.53 % at tt.
+       as its fall to 1/e after the slew. model_wake came to 0.53 % at tt
+       in the run of section 6 of the datasheet.
    * - KICK_MV, read as vmid's peak over its final value, no longer saw the
        input pair's gate charge (model bench, schematic)
      - With the filter, vmid stays under its final value until the residue
