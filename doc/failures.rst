@@ -289,6 +289,24 @@ cause and fix. All were found in schematic runs of the benches named.
    * - Sequencer bench did not compile in Icarus 12
      - An array initialiser that Icarus 13 accepts.
      - Plain assignments, so the bench runs on both installs.
+   * - The model bench stopped at tt with "not settled from 1.1e-5 to
+       1.3e-5: spread 0.14 mV over 0.1 mV" (model bench, schematic)
+     - vmid lands about 11 mV under its final value when the divider
+       switch closes, and the residue decays with the filter's 2.6 us. Each
+       phase of core_steps gave VOUT 15 us, so VOUT still moved in the
+       settled window, and the model, whose vmid rose with the 63 % time of
+       the landing (11.5 ns), carried no residue at all.
+     - core_steps gives the first phase 25 us and stops when the residue
+       left at its settled window is above 20 uV. The model lands vmid at
+       0.5·VDDA + LAND_MV and lets the residue decay with TAU_DIV_US, timed
+       as its fall to 1/e after the slew. model_wake came to 0.53 % at tt
+       in the run of section 6 of the datasheet.
+   * - KICK_MV, read as vmid's peak over its final value, no longer saw the
+       input pair's gate charge (model bench, schematic)
+     - With the filter, vmid stays under its final value until the residue
+       has gone, so the peak is that of unrelated steps.
+     - KICK_MV is the residue at the end of the slew, from the decay taken
+       back to that point, less the landing decayed to it.
 
 6 Noise and folding stage
 =========================
@@ -359,7 +377,63 @@ runs of the noise, margin and loop benches.
        failure is numerical.
      - The power-down clamp on the mirror gate is 0.3 um wide. The first
        operating point of every wake run made so far then converges.
-
+   * - In-band noise 7.08 uV at tt and 7.80 uV at low_current against
+       3 uV, with 4.5 um folding sources (noise bench on the schematic)
+     - At low_current the folding sources gave 6.50 uV, the input pair
+       3.08 uV, the NMOS mirror 2.58 uV and the divider 1.20 uV. The
+       divider and the bias lines alone take 2.0 uV² of the 9 uV² that
+       3 uV allows, and the mirror's 6.6 uV² leaves nothing for the rest.
+     - Not fixed. The attempts below, the third after the vmid filter
+       was in place, are recorded here, and the row stays in
+       signoff/pending with the figure of the kept design.
+   * - Third attempt: folding sources of 27 units of a 2.2 um by 10 um
+       finger, the longest channel that the kit's model covers, at the old
+       W/L, with a vbp sink of 12 units and a vbp diode of 6 units so that
+       vbp comes down three times faster
+     - The noise bench on the schematic gave 4.65 uV at tt, 4.91 uV at
+       slow_cold, 4.49 uV at fast_hot, 5.08 uV at low_current and 4.21 uV
+       at high_current, still over 3 uV. With both blocks redrawn and the
+       upper filter half trimmed, the core wake deck (signoff sim
+       signoff/refbuf.toml wake_core, extracted) settled after READY at
+       WAKE_CYCLES = 0: margin -1.24 us at slow_cold with 5 pF and
+       -0.06 us at high_current with 30 pF, because the faster vbp left a
+       larger lift of vmid at the end of the slew, which then decays with
+       the filter's 3.7 us at slow_cold.
+     - Not kept. The folding sources stay 4.5 um long with the 4-unit
+       vbp sink and the 2-unit diode.
+   * - Wake-up at high_current (WAKE_CYCLES = 0) with 9 um and 10 um
+       folding sources and the 4-unit vbp sink settled in 13.1 and 14.0 us,
+       after READY (margin -3.1 and -4.1 us), with 3.4 and 3.2 % of
+       overshoot
+     - The sources put five times the gate load of 4.5 um ones on vbp,
+       which came down later than the tail turned on. The folding node fell
+       onto the tail, and the input device's gate charge kicked vmid. The
+       filter cuts the kick to a few percent, but it then decays with the
+       filter's 2.6 us.
+     - The third attempt above gave vbp three times the current, which
+       brought this case to 0.28 % of overshoot and a READY margin of
+       2.6 us but failed elsewhere.
+   * - Input pair of 768 um² each (384 um by 2 um) gave 1.64 uV instead of
+       3.08 uV at low_current, but the wake-up at tt (WAKE_CYCLES = 0)
+       settled in 13.7 us with READY at 10.0 us, and in 11.2 us with
+       384 um² (272 um by 1.4 um)
+     - As the tail turns on, the inversion charge of the larger gates is
+       drawn from vmid. VOUT came up 13 mV low and recovered with the
+       filter's 2.6 us.
+     - The pair keeps its 192 um² (1 um long).
+   * - NMOS mirror 14 um long (10.5 um wide) took the phase margin at
+       fast_hot, 5 pF, fast leg on, from 62.3 to 58.9 deg
+     - The mirror pole falls with the gate area at a fixed W/L, while its
+       noise falls only as 1/L.
+     - The mirror stays 7.5 um by 10 um. Its 2.0 to 2.8 uV and the
+       divider's 1.2 uV leave the 3 uV row out of reach in this topology.
+   * - idd_pd 142.7 nA at fast_hot against 100 nA with a 6 um by 0.5 um vbp
+       switch under the 12-unit sink of the third attempt, and 103.6 nA
+       with a 2 um one
+     - The wider sink and switch leak more from vbp, which sits at vdda in
+       power-down.
+     - A 1 um by 1 um switch gave 91.8 nA in that attempt. The kept design
+       has the 4-unit sink and its 2 um by 0.5 um switch.
 
 7 Divider filter and kickback
 =============================
@@ -402,21 +476,3 @@ runs of the noise, margin and loop benches.
      - Recovery is the last zero crossing of VOUT's distance outside the
        band, which exists because VOUT always drops out of the band when
        the switch closes.
-   * - The model bench stopped at tt with "not settled from 1.1e-5 to
-       1.3e-5: spread 0.14 mV over 0.1 mV" (model bench, schematic)
-     - vmid lands about 11 mV under its final value when the divider
-       switch closes, and the residue decays with the filter's 2.6 us. Each
-       phase of core_steps gave VOUT 15 us, so VOUT still moved in the
-       settled window, and the model, whose vmid rose with the 63 % time of
-       the landing (11.5 ns), carried no residue at all.
-     - core_steps gives the first phase 25 us and stops when the residue
-       left at its settled window is above 20 uV. The model lands vmid at
-       0.5·VDDA + LAND_MV and lets the residue decay with TAU_DIV_US, timed
-       as its fall to 1/e after the slew. model_wake came to 0.53 % at tt
-       in the run of section 6 of the datasheet.
-   * - KICK_MV, read as vmid's peak over its final value, no longer saw the
-       input pair's gate charge (model bench, schematic)
-     - With the filter, vmid stays under its final value until the residue
-       has gone, so the peak is that of unrelated steps.
-     - KICK_MV is the residue at the end of the slew, from the decay taken
-       back to that point, less the landing decayed to it.
