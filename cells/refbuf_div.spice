@@ -31,19 +31,19 @@ XRl4   nl3   vss  vss  rhigh w=2.4u l=206u
 * ---------------------------------------------------------------------------
 * vmid filter and precharge
 * ---------------------------------------------------------------------------
-* 10.3 pF of MIM, 9.3 pF at the bcs corner, keeps kT/C at vmid to 23 uV at
+* 10.5 pF of MIM, 9.5 pF at the bcs corner, keeps kT/C at vmid to 23 uV at
 * 85 C, inside the divider's 25 uV share of the wideband noise.
 *
 * The upper half hangs from top, not from vdda. In power-down top, vmid and
 * both halves sit at vss. When the switch closes, the halves divide the step
-* on top and vmid lands near half of VDDA within nanoseconds, with no timer
-* and no node held at a rail in power-down. The body capacitance of the
-* legs, the OTA gates and the wiring take about 0.3 pF worth of charge from
-* vmid. The upper half is larger by 0.24 pF only, so vmid lands a few mV
-* low and the lift from the input pair's gate charge at the end of the slew
-* takes part of that back. What is left, with the divider's own mismatch,
-* decays with 0.16 to 0.32 MOhm times the filter, 1.6 to 3.7 us, and is
-* inside the 0.1 % band before READY with WAKE_CYCLES = 0.
+* on top and vmid lands near half of VDDA within nanoseconds, with no timer.
+* The body capacitance of the legs, the OTA gates and the wiring take charge
+* from vmid, and the input pair's gate charge lifts it at the end of the
+* slew. The upper half is larger by 0.37 pF, which lands vmid 1 to 8 mV low
+* over the corners, so that the lift at slow_cold with 30 pF, the longest
+* slew, stays inside the band. What is left, with the divider's own
+* mismatch, decays with 0.16 to 0.32 MOhm times the filter, 1.6 to 3.7 us,
+* and is inside the 0.1 % band before READY with WAKE_CYCLES = 0.
 *
 * Three other precharges were weighed. A lower half charged to VDDA and
 * joined at enable needs a switch on vmid, which has 0.54 V of drive at
@@ -52,7 +52,7 @@ XRl4   nl3   vss  vss  rhigh w=2.4u l=206u
 * the inner nodes to vmid, also at mid-supply, and their resistance enters
 * the ratio at first order. A separate low-impedance source does not know
 * the divider's own ratio and needs a timer that these ports do not give.
-XCu    vmid  top  cap_cmim w=58u l=63u
+XCu    vmid  top  cap_cmim w=58u l=62.3u
 XCl    vmid  vss  cap_cmim w=58u l=58u
 
 .ends refbuf_div
