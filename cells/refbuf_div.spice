@@ -39,7 +39,7 @@ XRl4   nl3   vss  vss  rhigh w=2.4u l=206u
 * on top and vmid lands near half of VDDA within nanoseconds, with no timer.
 * The body capacitance of the legs, the OTA gates and the wiring take charge
 * from vmid, and the input pair's gate charge lifts it at the end of the
-* slew. The upper half is larger by 0.37 pF, which lands vmid 1 to 8 mV low
+* slew. The upper half is larger by 0.37 pF, which lands vmid 4 to 10 mV low
 * over the corners, so that the lift at slow_cold with 30 pF, the longest
 * slew, stays inside the band. What is left, with the divider's own
 * mismatch, decays with 0.16 to 0.32 MOhm times the filter, 1.6 to 3.7 us,
