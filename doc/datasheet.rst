@@ -11,10 +11,10 @@ raises READY once VOUT has settled after EN. It runs from 1.08 to 1.32 V on
 VDDA and on an independent logic supply VDDD, over 0 to 85 °C, on sg13_lv
 devices only.
 
-An rhigh divider of two 0.48 MOhm legs halves VDDA. A 10.3 pF MIM
+An rhigh divider of two 0.24 MOhm legs halves VDDA. A 10.6 pF MIM
 filter on its midpoint, split between the divider's switched top and VSS,
 keeps the divider's wideband noise and the OTA's kickback off vmid, and
-precharges vmid at enable (section 5). A single-stage
+precharges vmid at enable (section 7). A single-stage
 folded-cascode OTA with an NMOS input pair in weak inversion follows it in
 unity gain. Its output node is the dominant pole, so the load capacitor
 compensates the loop. The bias comes from a threshold-referenced current
@@ -63,7 +63,7 @@ ports and the role of each.
 ============  ==============================================================  =======================================================
 Block         Ports                                                           Function
 ============  ==============================================================  =======================================================
-refbuf_div    vdda vss en enb vmid                                            4 x 206 by 2.4 um rhigh legs, PMOS switch, vmid filter
+refbuf_div    vdda vss en enb vmid                                            4 x 206 by 4.8 um rhigh legs, PMOS switch, vmid filter
 refbuf_ibias  vdda vss en enb iref bias_ok n1 ng                              VGS/R loop, start-up branch, iref output, bias_ok flag
 refbuf_cbias  vdda vss en enb iref vbn vbcn vbp vbcp vbnf vbpf                wide-swing cascode bias lines
 refbuf_ota    vdda vss en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf fast     folded-cascode OTA, fast leg, slew and inner-node clamps
@@ -76,7 +76,7 @@ refbuf_seq    clk rst_n en wake_cycles_0..3 bias_ok en_a fast_a ready vddd    wa
 ============  ==============================================================  =======================================================
 
 model/refbuf_core_model.sv is a real-number SystemVerilog model of
-refbuf_core with the same ports, described in section 6.
+refbuf_core with the same ports, described in section 9.
 
 The current source brings its local loop out on n1 and ng, which
 refbuf_core joins, so that the stability bench can break the loop with a
@@ -117,37 +117,151 @@ Here s is the first edge that samples bias_ok high.
 =========
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-25 at commit dcecb92 (``signoff run signoff/refbuf.toml`` from
-``make test``, 1098 s of wall time on 8 cores). In every transistor
+@@RUNDATE@@ at commit @@COMMIT@@ (``signoff run signoff/refbuf.toml`` from
+``make test``, @@WALL@@ s of wall time on 8 cores). In every transistor
 bench refbuf_ota and refbuf_cbias are simulated from their extracted
 layouts (capacitance only) and refbuf_div, refbuf_ibias and refbuf_park
 from their schematics with estimated wire loads, which the View column
 calls extracted. The sequencer runs as kit transistor cells. The model
 rows compare the real-number model with those transistors, the seq rows
 come from the RTL around the model, and the flow rows from the sequencer
-routed by the stock flow. A row that runs several settings gives its worst
-one at each corner. The five corners are those of the locked limits: tt,
-slow_cold (ss MOS, wcs passives, 0 °C, 1.08 V), fast_hot (ff MOS, bcs
-passives, 85 °C, 1.32 V), low_current (ff MOS, wcs passives, 85 °C,
-1.08 V) and high_current (ss MOS, bcs passives, 0 °C, 1.08 V). In the wake
-runs EN rises 20 ns after a rising CLK edge, the phase that delays the
-synchroniser most.
+routed by the stock flow. The saturation margin and the folded branch
+share come from signoff/refbuf_margin.toml, which reads device operating
+points by their schematic names and so simulates every block from its
+schematic. A row that runs several settings gives its worst one at each
+corner. The five corners are those of the locked limits: tt, slow_cold
+(ss MOS, wcs passives, 0 °C, 1.08 V), fast_hot (ff MOS, bcs passives,
+85 °C, 1.32 V), low_current (ff MOS, wcs passives, 85 °C, 1.08 V) and
+high_current (ss MOS, bcs passives, 0 °C, 1.08 V). In the wake runs EN
+rises 20 ns after a rising CLK edge, the phase that delays the synchroniser
+most.
 
 .. include:: figures.rst
 
-The enabled VDDA current is 16.53 uA at tt, under the 30 uA limit and over
-the 15 uA stretch target. In the same run the drawn blocks' own
-configurations give a pair offset sigma of 0.852 mV over 30 samples of the
-extracted OTA (limit 4 mV), and an OTA gain of at least 68.58 dB with the
-extracted cascode bias generator (limit 60 dB).
+@@IDDTEXT@@
 
 With WAKE_CYCLES of 8 or 15, VOUT settles only after the fast leg turns
-off, because that step moves VOUT by 0.99 mV at tt and 0.66 to 1.52 mV at
-the other corners, outside the 0.1 % band (wake figure fast_off_step_mv of
-the same run). READY still rises at least 1.45 us after VOUT has settled.
-With WAKE_CYCLES = 0, VOUT settles 4.3 to 8.2 us after EN. The bias current
-spans a factor of 2.2 over the corners, and so do the OTA's bandwidth and
-slew rate.
+off, because that step moves VOUT by more than the 0.1 % band (wake figure
+fast_off_step_mv of the same run). READY still rises after VOUT has
+settled at every corner and setting. The bias current spans a factor of
+2.2 over the corners, and so do the OTA's bandwidth and slew rate.
+
+The plots below are drawn by scripts/datasheet_plots.gp from the wake,
+loop and noise benches of the same run. The wake-up runs at tt with
+WAKE_CYCLES = 8 and 20 pF. The loop gain is that of the whole core at tt,
+broken at the OTA's inverting input.
+
+.. image:: plots/wake_tt.png
+
+.. image:: plots/loop_tt.png
+
+6 Output noise
+==============
+
+VOUT's noise is part of every ECG sample that the ADC takes. The noise
+bench (benches/noise.sp) runs .noise on the core with 20 pF on VOUT and the
+fast leg off at every corner. The in-band figure covers the ECG band, 0.5
+to 150 Hz. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the wideband figure, 0.5 Hz to 100 MHz, is an
+estimate from .noise of what one sample on the 20 pF node takes in whole,
+not a simulation of the sampling. The bench's log lists every device's
+contribution at 10 Hz and 100 kHz. Every rhigh segment shows both its body
+thermal and its body 1/f noise there, as every MOS shows its channel and
+flicker noise. The per-corner figures are those of section 5, and the
+plot below is the output density at tt from the same run.
+
+.. image:: plots/noise_tt.png
+
+The split by device group needs the schematic's device names, because the
+extracted blocks are renumbered. The two tables below come from ``signoff
+sim signoff/refbuf.toml noise --schematic`` at commit 9988620, every block
+from its schematic. The first gives the output density in nV/rtHz at tt
+and low_current (lc), the second the rms output noise of each group in uV.
+
+================  ==========  ==========  ===========  ===========
+Group             tt, 10 Hz   lc, 10 Hz   tt, 100 kHz  lc, 100 kHz
+================  ==========  ==========  ===========  ===========
+divider           138.4       132.8       32.5         32.2       
+input pair        352.5       409.8       12.5         15.2       
+folding sources   777.8       864.7       17.7         21.7       
+NMOS mirror       332.1       342.5       9.4          11.2       
+cascode bias      132.6       119.1       4.6          5.0        
+current source    58.9        46.4        6.3          6.0        
+PMOS cascodes     44.8        62.9        0.9          1.4        
+tail              14.0        10.6        0.4          0.4
+total             939.1       1034.9      40.9         43.9       
+================  ==========  ==========  ===========  ===========
+
+================  ============  ============  ============  ============  ============
+Group, in band    tt            slow_cold     fast_hot      low_current   high_current
+================  ============  ============  ============  ============  ============
+divider           1.19          1.18          1.20          1.20          1.04        
+input pair        2.65          2.56          2.99          3.08          2.59        
+folding sources   5.85          6.32          5.37          6.50          5.05        
+NMOS mirror       2.50          2.80          2.03          2.58          2.18        
+cascode bias      1.00          1.20          0.71          0.90          0.86        
+current source    0.44          0.53          0.31          0.35          0.40        
+total             7.08          7.58          6.64          7.80          6.24        
+total, wideband   38.2          36.7          41.9          41.5          36.2        
+================  ============  ============  ============  ============  ============
+
+The wideband row of 50 uV is met at every corner, with the divider's share
+at 17 to 22 uV behind the vmid filter. The in-band row of 3 uV is not.
+Flicker noise of the 4.5 um PMOS folding sources gives 5.1 to 6.5 uV, and
+the input pair and the NMOS mirror add 2.0 to 3.1 uV each. Three attempts
+to lower it are kept in Reference buffer design failures, section 6. The
+best, 10 um folding sources with a faster vbp line, reached 4.2 to 5.1 uV
+but raised READY before VOUT had settled at WAKE_CYCLES 0, so the row
+stands unmet in signoff/pending with the figure of this design.
+
+The table below refers VOUT's noise at low_current, the worst corner, to
+the electrodes of an ECG front end of gain 1, 10 and 100 in front of the
+ADC, beside the kT/C noise of the 20 pF sampling node itself (14.4 uV rms
+at 27 °C, 15.7 uV at 85 °C), which a sample takes as well.
+
+==============  ==================  ==================  ==================
+Front-end gain  VOUT in band, at    VOUT wideband, at   kT/C of 20 pF at
+                the electrodes      the electrodes      85 °C, at the
+                                                        electrodes
+==============  ==================  ==================  ==================
+1               @@B1@@ uV           @@W1@@ uV           15.7 uV
+10              @@B10@@ uV          @@W10@@ uV          1.57 uV
+100             @@B100@@ uV         @@W100@@ uV         0.157 uV
+==============  ==================  ==================  ==================
+
+7 vmid filter, precharge and kickback
+=====================================
+
+The divider's midpoint carries 10.6 pF of MIM. The lower half (5.05 pF)
+goes to VSS and the upper half (5.59 pF) to the divider's top, which the
+supply switch ties to VDDA when enabled, so that supply ripple reaches vmid
+as half of VDDA at every frequency. In power-down an NMOS pulls the top to
+VSS, so the top, vmid and both halves rest at VSS, also after a power-down
+of a few microseconds. When the switch closes, the two halves divide the
+step on the top and vmid lands near 0.5·VDDA within nanoseconds, with no
+timer. The divider then removes the rest with its own time constant, 0.8
+to 1.9 us over the corners, so vmid settles to the divider's own ratio,
+mismatch included. The upper half is 0.54 pF larger than the lower one, a
+little less than the charge that the legs, the input pair's gates and the
+wiring take from vmid, so vmid lands a few millivolts low and the lift from
+the input pair's gate charge at the end of the slew takes part of it back.
+The divider's own mismatch is about 0.33 mV of sigma at vmid, from rhigh's
+matching of 5 %·um on 3960 um² of body in each leg.
+
+The kick bench wakes the core, lets it settle for 29.5 us, and then joins a
+2 pF sampling capacitor, reset to VSS, to VOUT through a transmission gate
+for 1 us every 10 us. Its clocks come from kit buffers through 10 kOhm.
+Only the last of four sampling periods is judged. Recovery is the time
+from the switch closing until VOUT stays within 0.1 % of its final value,
+and the project holds it to at most 1.5 us at every corner. The bench also
+reads vmid 50 ns after en_a (landing) and 8 us after en_a (residue, about
+when READY rises with WAKE_CYCLES = 0), both against its settled value.
+The table below gives its figures from the run of section 5.
+
+@@KICKTABLE@@
+
+8 Loads and mismatch
+====================
 
 The rows at 5 and 30 pF and the wake-up rows over mismatch run on the
 analog core alone (benches/wake_core.sp), because a whole-macro wake run
@@ -159,11 +273,11 @@ below compares both decks at tt with 20 pF, from ``signoff sim
 signoff/refbuf.toml wake --corner tt --at wake_cycles=0,15`` at commit
 cd13a4e and ``signoff sim signoff/refbuf.toml wake_core --corner tt
 --samples 0 --at cload=20p --at wake_cycles=0,15`` at commit ea98f85, with
-the OTA and cascode bias generator extracted in both. The core deck gives
-every time within 1 ns of the macro's and the overshoot within 0.002
-percentage points.
+the OTA and cascode bias generator of that commit extracted in both. The
+core deck gives every time within 1 ns of the macro's and the overshoot
+within 0.002 percentage points.
 
-===============  ===========  ===========  ========  ===
+===============  ===========  ===========  ========  ==========
 Figure           WAKE_CYCLES  Whole macro  Core      Difference
 ===============  ===========  ===========  ========  ==========
 settle_us        0            6.18719      6.18755   +0.36 ns
@@ -176,66 +290,19 @@ ready_margin_us  15           1.89559      1.89577   +0.18 ns
 overshoot_pct    15           5.07379      5.07508   +0.0013
 ===============  ===========  ===========  ========  ==========
 
-In the core run of all five corners at commit 1a77bd8 (``signoff sim
-signoff/refbuf.toml wake_core``, OTA and cascode bias extracted), settling
-takes at most 17.48 us (fast_hot, 30 pF, WAKE_CYCLES = 15), and the READY
-margin is least at slow_cold with 30 pF and WAKE_CYCLES = 0, where READY
-rises only 0.069 us after VOUT has settled. The overshoot at 5 pF misses
-its 10 % row, with 12.58 % at high_current (WAKE_CYCLES = 15), 11.26 % at
-slow_cold (15) and 11.14 % at high_current (0). Over 30 mismatch samples at
-tt with WAKE_CYCLES = 0 and 20 pF, settling takes 5.70 to 8.21 us and the
-READY margin is at least 1.78 us (seed 28).
-The divider's midpoint carries 10.3 pF of MIM. The lower half (5.05 pF)
-goes to VSS and the upper half (5.29 pF) to the divider's top, which the
-supply switch ties to VDDA when enabled, so supply ripple reaches vmid as
-about half of VDDA above the divider's own corner frequency too. In
-power-down, top, vmid and both halves rest at VSS. When the switch closes,
-the two halves divide the step on top and vmid lands near 0.5·VDDA within
-nanoseconds, with no timer. The divider then removes the rest with its own
-time constant, so vmid settles to the divider's own ratio, mismatch
-included. The upper half is 0.24 pF larger than the lower one, a little
-less than the charge that the legs' body capacitance, the OTA's gates and
-the wiring take from vmid, so vmid lands a few millivolts low and the lift
-from the input pair's gate charge at the end of the slew takes part of it
-back. The divider's own mismatch is about 0.47 mV of sigma at vmid, from
-rhigh's matching of 5 %·um on 1980 um² of body in each leg.
+The rows overshoot_load, settle_load and ready_margin_load hold the wake-up
+at 5 and 30 pF with WAKE_CYCLES 0 and 15 at every corner, and
+settle_mismatch and ready_margin_mismatch hold it over 30 mismatch samples
+at tt with WAKE_CYCLES 0. Each folded branch carries at least 40 % of its
+folding source at every corner, so that a 4-sigma mismatch of the source,
+its tail half and the cascode bias references leaves half of it, and the
+rows gain_mismatch, ugb_mismatch and error_mismatch hold the loop and the
+output error in every one of 30 samples at low_current, the lowest bias.
+Their figures are in the table of section 5.
 
-The kick bench wakes the core, lets it settle for 29.5 us, and then joins a
-2 pF sampling capacitor, reset to VSS, to VOUT through a transmission gate
-for 1 us every 10 us. Its clocks come from kit buffers through 10 kOhm.
-Only the last of four sampling periods is judged. Recovery is the time from
-the switch closing until VOUT stays within 0.1 % of its final value, and
-the project holds it to at most 1.5 us at every corner. The bench also
-reads vmid 50 ns after en_a (landing) and 8 us after en_a (residue, about
-when READY rises with WAKE_CYCLES = 0), both against its settled value.
-The table below gives its figures from ``signoff sim signoff/refbuf.toml
-kick --corner CORNER`` at commit 9a558c4, with refbuf_ota and refbuf_cbias
-extracted and the other blocks from their schematics. The time constant
-is the divider's resistance at vmid, from an operating point of the
-divider, times the filter and 0.3 pF of wiring and gates.
+@@MISMATCHTEXT@@
 
-============  ========  ========  ==========  ==========  ===========  ==========  ==========
-Corner        Time      vmid      vmid        VOUT kick   vmid kick    VOUT at     Recovery
-              constant  landing   residue     (mV)        (mV)         end of      (us)
-              (us)      (mV)      (mV)                                 track (mV)
-============  ========  ========  ==========  ==========  ===========  ==========  ==========
-tt            2.56      -3.92     -0.045      52.79       0.642        -0.275      0.851
-slow_cold     3.74      -2.01     0.110       44.52       0.456        -0.932      1.095
-fast_hot      1.51      -6.24     -0.020      57.41       0.870        0.012       0.583
-low_current   3.06      -2.02     -0.045      48.40       0.515        -1.150      1.142
-high_current  1.85      -5.74     0.012       42.69       0.641        -0.034      0.651
-============  ========  ========  ==========  ==========  ===========  ==========  ==========
-
-The plots below are drawn by scripts/datasheet_plots.gp from the wake and
-loop benches of the same run. The wake-up runs at tt with WAKE_CYCLES = 8
-and 20 pF. The loop gain is that of the whole core at tt, broken at the
-OTA's inverting input.
-
-.. image:: plots/wake_tt.png
-
-.. image:: plots/loop_tt.png
-
-6 Real-number model
+9 Real-number model
 ===================
 
 model/refbuf_core_model.sv models refbuf_core for system simulation. Its
@@ -336,8 +403,8 @@ value and stays there until the bias is up, the OTA's gates take about
 2.3 mV 4 us after en_a, against 0.6 mV of band. The model is not meant for
 the overshoot or for vmid during the slew.
 
-7 Sequencer verification
-========================
+10 Sequencer verification
+=========================
 
 The sequencer is verified in three ways. The seq bench runs
 rtl/refbuf_seq.sv around the model in Icarus, checks every en_a, fast_a and
@@ -394,8 +461,8 @@ seq.unknown_outputs 0.
 The core is 100.32 by 102.06 um because the platform's power ring needs
 100 um, so the cells use 14 % of it.
 
-8 Planted faults
-================
+11 Planted faults
+=================
 
 Each planted fault is a slip that a designer could make, kept as a patch in
 tests/faults that sign-off applies to a copy of the project. Every one must
@@ -420,8 +487,8 @@ The divider slip also moves the model. On a copy with the patch applied the
 model bench at tt measured ERROR_MV of 18.74 mV against -0.28 mV,
 so the model's settled value moves with the circuit.
 
-9 Layout
-========
+12 Layout
+=========
 
 refbuf_ota and refbuf_cbias are drawn by short Magic Tcl scripts from the
 kit's device generators. Both pass the kit's DRC deck and match their
@@ -458,7 +525,8 @@ these.
 
 The two plots are rendered from the GDS of the run by scripts/layout_png.py.
 
-10 Area
+13 Area
+=======
 
 refbuf_ota and refbuf_cbias are drawn, and the sequencer's cells come from
 the stock flow. refbuf_div, refbuf_ibias and refbuf_park are not drawn yet,
@@ -474,7 +542,7 @@ rows. The table below gives the areas of the run of section 5.
 The macro's estimate leaves out the spacing between the blocks and their
 guard rings.
 
-11 Crossings
+14 Crossings
 ============
 
 Every block's shortest bench was run once at the 40 crossings of MOS

@@ -274,7 +274,7 @@ section 5.
        ECG band, three quarters of it flicker noise of the 1 um PMOS
        folding sources, and 125 to 145 uV rms from 0.5 Hz to 100 MHz,
        mostly the 1 MOhm divider.
-     - Divider at 0.25 MOhm with four times the resistor body, a 10.6 pF
+     - Divider at 0.12 MOhm with eight times the resistor body, a 10.6 pF
        split MIM filter on vmid, a larger input pair, long folding sources
        and a long NMOS mirror. The wideband row is met. The in-band row is
        not: the flicker noise of the folding sources, the input pair and
@@ -330,7 +330,7 @@ part in it. The findings below changed the plan before design work.
      - The precharge needs no source of its own. The upper filter half
        hangs from the divider's switched top, so vmid lands within a few
        millivolts of the divider's value when the switch closes, and the
-       residue decays with 0.25 MOhm times the filter, 1.5 to 3.7 us over
+       residue decays with 0.12 MOhm times the filter, 0.8 to 1.9 us over
        the corners. Power-down pulls the top to VSS, so a short
        power-down leaves no charge behind.
      - settle_mismatch and ready_margin_mismatch, 30 samples at tt,
@@ -339,7 +339,7 @@ part in it. The findings below changed the plan before design work.
      - medium
      - The divider's thermal floor and rhigh's flicker noise took the
        in-band total to 3.3 to 3.5 uV against 3.0 uV.
-     - Divider at 0.25 MOhm with four times the body, about 1.2 uV in band.
+     - Divider at 0.12 MOhm with eight times the body, under 1 uV in band.
      - noise_band, divider group of the noise bench
    * - P5
      - medium

@@ -476,3 +476,33 @@ runs of the noise, margin and loop benches.
      - Recovery is the last zero crossing of VOUT's distance outside the
        band, which exists because VOUT always drops out of the band when
        the switch closes.
+   * - READY rose 1.7 us before VOUT settled at slow_cold, 5 pF,
+       WAKE_CYCLES = 0, once the reworked OTA met the filtered divider (core
+       wake deck)
+     - The larger input pair takes more charge from vmid as it turns on,
+       so vmid landed 9 to 16 mV low (kick bench), and the residue decayed
+       with 3.7 us at slow_cold.
+     - The upper half trimmed for the new pair.
+   * - After a power-down of 2 us, VOUT was still 1.26 mV from its final
+       value 8 us after the next enable at slow_cold (transient of the core)
+     - The filter discharged only through the legs, so the next landing
+       started from a charged filter.
+     - An NMOS pulls the divider's top to VSS in power-down, which takes
+       vmid down through the upper half at once. The same transient then
+       gives 0.10 mV.
+   * - READY rose 1.14 us before VOUT settled at slow_cold, 30 pF,
+       WAKE_CYCLES = 0, with both drawn blocks extracted (core wake deck)
+     - The long slew into 30 pF ends with a lift of vmid by the pair's gate
+       charge of about 1 mV, which the landing residue no longer cancels
+       after 7 us.
+     - The upper half trimmed lower, so that vmid lands 4 to 10 mV low.
+   * - The sequencer bench around the model failed once at slow_cold, READY
+       0.121 % from VOUT's final value after a late bias_ok
+     - With the bias late, the landing residue has gone when the OTA
+       slews, and the 2.4 mV lift at the end of the slew decays with the
+       filter's 3.8 us, so 0.6 mV is left when READY rises. The transistors
+       behave the same, because the model's parameters come from them.
+     - The divider is halved to 0.12 MOhm at vmid with segments twice as
+       wide, so the filter's time constant is under 2 us at every corner,
+       and the upper half is trimmed again for the larger body capacitance
+       of the legs.
