@@ -117,7 +117,7 @@ Here s is the first edge that samples bias_ok high.
 =========
 
 The figures below come from the fresh-clone CI run of .ci/run on
-@@RUNDATE@@ at commit @@COMMIT@@ (``signoff run signoff/refbuf.toml`` from
+2026-12-26 at commit aca4bde (``signoff run signoff/refbuf.toml`` from
 ``make test``, @@WALL@@ s of wall time on 8 cores). In every transistor
 bench refbuf_ota and refbuf_cbias are simulated from their extracted
 layouts (capacitance only) and refbuf_div, refbuf_ibias and refbuf_park
@@ -138,7 +138,10 @@ most.
 
 .. include:: figures.rst
 
-@@IDDTEXT@@
+The enabled VDDA current is 27.31 uA at tt, under the 30 uA limit and
+over the 15 uA stretch target. Each folded branch now carries at least
+40 % of its folding source, and the divider draws 2.4 uA for its
+0.12 MOhm, so the current grew from the 16.53 uA of the first cut.
 
 With WAKE_CYCLES of 8 or 15, VOUT settles only after the fast leg turns
 off, because that step moves VOUT by more than the 0.1 % band (wake figure
@@ -174,39 +177,39 @@ plot below is the output density at tt from the same run.
 
 The split by device group needs the schematic's device names, because the
 extracted blocks are renumbered. The two tables below come from ``signoff
-sim signoff/refbuf.toml noise --schematic`` at commit 9988620, every block
+sim signoff/refbuf.toml noise --schematic`` at commit aca4bde, every block
 from its schematic. The first gives the output density in nV/rtHz at tt
 and low_current (lc), the second the rms output noise of each group in uV.
 
 ================  ==========  ==========  ===========  ===========
 Group             tt, 10 Hz   lc, 10 Hz   tt, 100 kHz  lc, 100 kHz
 ================  ==========  ==========  ===========  ===========
-divider           138.4       132.8       32.5         32.2       
-input pair        352.5       409.8       12.5         15.2       
-folding sources   777.8       864.7       17.7         21.7       
-NMOS mirror       332.1       342.5       9.4          11.2       
-cascode bias      132.6       119.1       4.6          5.0        
-current source    58.9        46.4        6.3          6.0        
-PMOS cascodes     44.8        62.9        0.9          1.4        
-tail              14.0        10.6        0.4          0.4
-total             939.1       1034.9      40.9         43.9       
+divider           97.4        93.5        33.8         35.5
+input pair        352.4       409.8       12.5         15.2
+folding sources   777.9       864.8       17.6         21.7
+NMOS mirror       332.1       342.6       9.4          11.2
+cascode bias      132.6       119.0       4.2          4.6
+current source    58.9        46.3        5.2          4.9
+PMOS cascodes     44.7        62.8        0.9          1.4
+tail              14.0        10.5        0.4          0.4
+total             934.0       1030.7      41.8         46.2
 ================  ==========  ==========  ===========  ===========
 
 ================  ============  ============  ============  ============  ============
 Group, in band    tt            slow_cold     fast_hot      low_current   high_current
 ================  ============  ============  ============  ============  ============
-divider           1.19          1.18          1.20          1.20          1.04        
-input pair        2.65          2.56          2.99          3.08          2.59        
-folding sources   5.85          6.32          5.37          6.50          5.05        
-NMOS mirror       2.50          2.80          2.03          2.58          2.18        
-cascode bias      1.00          1.20          0.71          0.90          0.86        
-current source    0.44          0.53          0.31          0.35          0.40        
-total             7.08          7.58          6.64          7.80          6.24        
-total, wideband   38.2          36.7          41.9          41.5          36.2        
+divider           0.84          0.83          0.85          0.84          0.74
+input pair        2.65          2.56          2.99          3.08          2.59
+folding sources   5.85          6.32          5.37          6.51          5.05
+NMOS mirror       2.50          2.80          2.03          2.58          2.18
+cascode bias      1.00          1.20          0.71          0.90          0.86
+current source    0.44          0.53          0.31          0.35          0.40
+total             7.03          7.53          6.59          7.76          6.20
+total, wideband   37.8          36.4          41.5          41.1          35.7
 ================  ============  ============  ============  ============  ============
 
 The wideband row of 50 uV is met at every corner, with the divider's share
-at 17 to 22 uV behind the vmid filter. The in-band row of 3 uV is not.
+at 17 to 21 uV behind the vmid filter. The in-band row of 3 uV is not.
 Flicker noise of the 4.5 um PMOS folding sources gives 5.1 to 6.5 uV, and
 the input pair and the NMOS mirror add 2.0 to 3.1 uV each. Three attempts
 to lower it are kept in Reference buffer design failures, section 6. The
@@ -224,9 +227,9 @@ Front-end gain  VOUT in band, at    VOUT wideband, at   kT/C of 20 pF at
                 the electrodes      the electrodes      85 °C, at the
                                                         electrodes
 ==============  ==================  ==================  ==================
-1               @@B1@@ uV           @@W1@@ uV           15.7 uV
-10              @@B10@@ uV          @@W10@@ uV          1.57 uV
-100             @@B100@@ uV         @@W100@@ uV         0.157 uV
+1               7.76 uV             41 uV               15.7 uV
+10              0.776 uV           4.1 uV             1.57 uV
+100             0.0776 uV         0.41 uV           0.157 uV
 ==============  ==================  ==================  ==================
 
 7 vmid filter, precharge and kickback
@@ -258,7 +261,17 @@ reads vmid 50 ns after en_a (landing) and 8 us after en_a (residue, about
 when READY rises with WAKE_CYCLES = 0), both against its settled value.
 The table below gives its figures from the run of section 5.
 
-@@KICKTABLE@@
+============  ========  ==========  ==========  ===========  ==========  ==========
+Corner        vmid      vmid        VOUT kick   vmid kick    VOUT at     Recovery
+              landing   residue     (mV)        (mV)         end of      (us)
+              (mV)      (mV)                                 track (mV)
+============  ========  ==========  ==========  ===========  ==========  ==========
+tt            -6.78     0.024       52.10       0.468        -0.116      0.742
+slow_cold     -3.94     0.280       44.30       0.343        -0.745      1.042
+fast_hot      -11.47    0.000       56.39       0.726        0.023       0.421
+low_current   -3.69     0.032       47.57       0.413        -0.390      0.927
+high_current  -10.97    0.016       42.38       0.485        -0.000      0.564
+============  ========  ==========  ==========  ===========  ==========  ==========
 
 8 Loads and mismatch
 ====================
@@ -300,7 +313,11 @@ rows gain_mismatch, ugb_mismatch and error_mismatch hold the loop and the
 output error in every one of 30 samples at low_current, the lowest bias.
 Their figures are in the table of section 5.
 
-@@MISMATCHTEXT@@
+``make mismatch`` runs the offset bench over 300 fixed-seed samples at tt
+and at low_current, outside CI, and writes its table with every sample
+outside ±6 mV to Reference buffer output error over mismatch samples. The
+copy in doc/ is a 10-sample trial made on an earlier design, as its header
+says. The 300-sample run of this design has not been made yet.
 
 9 Real-number model
 ===================
@@ -348,60 +365,56 @@ it. The slew ends where the model's does, one slew rate times
 TAU_NORMAL_US under the settled value. core_fast gives the slew with the
 fast leg on, and core_steps the step when the fast leg turns off.
 
-The table below gives the parameters at three corners from ``signoff sim
-signoff/refbuf.toml model --corner tt,slow_cold,fast_hot --schematic -j 2``
-at commit c5a8f9c, with every block from its schematic. These are the sets
-in model/params, which the sequencer bench uses.
+The table below gives the parameters at three corners from ``make
+model-params`` (``signoff sim signoff/refbuf.toml model --corner
+tt,slow_cold,fast_hot -j 3``) on the tree of commit aca4bde, with the OTA
+and cascode bias generator extracted. These are the sets in model/params,
+which the sequencer bench uses.
 
 =================  ==========  ==========  ==========
 Parameter          tt          slow_cold   fast_hot
 =================  ==========  ==========  ==========
-T_START_US         0.5123      1.108       0.1945
-T_DRIVE_US         0.4080      0.6445      0.1720
-T_BIAS_OK_US       0.4854      0.9218      0.1768
-LAND_MV            -13.22      -11.26      -17.45
-TAU_DIV_US         2.610       3.763       1.540
-KICK_MV            1.064       1.583       1.340
-TAU_NORMAL_US      0.1472      0.2057      0.0865
-TAU_FAST_US        0.0927      0.1353      0.0552
-SLEW_NORMAL_VUS    0.4273      0.2758      0.8326
-SLEW_FAST_VUS      0.5896      0.3696      1.112
-ERROR_MV           0.2130      0.6923      -0.2361
-FAST_STEP_MV       0.3775      0.3620      0.5558
-FAST_OFF_MV        -2.628      -2.143      -4.216
-IDD_ON_UA          26.03       17.46       49.89
-IDD_FAST_UA        10.50       6.901       20.72
-IDD_PD_NA          3.243       0.2647      96.82
-TAU_PD_NS          60.19       89.77       49.29
+T_START_US         0.5250      1.113       0.2169
+T_DRIVE_US         0.4329      0.7883      0.0000
+T_BIAS_OK_US       0.4982      0.9287      0.1965
+LAND_MV            -7.907      -4.882      -13.12
+TAU_DIV_US         1.344       1.948       0.9041
+TAU_NORMAL_US      0.1455      0.2038      0.0854
+TAU_FAST_US        0.0922      0.1349      0.0554
+SLEW_NORMAL_VUS    0.4189      0.2776      0.7954
+SLEW_FAST_VUS      0.5500      0.3472      1.054
+KICK_MV            2.591       2.854       3.759
+ERROR_MV           -0.1493     0.4310      -0.8236
+FAST_STEP_MV       0.3783      0.3487      0.5555
+FAST_OFF_MV        -2.056      -1.656      -3.608
+IDD_ON_UA          27.31       18.33       52.04
+IDD_FAST_UA        10.50       6.902       20.73
+IDD_PD_NA          3.171       0.2392      91.79
+TAU_PD_NS          59.39       88.93       48.42
 =================  ==========  ==========  ==========
 
-The next table gives the wake-up figures of the same run at tt. The time to
-settle for good is the last entry into the band.
+The next table gives the wake-up figures of the same run at tt.
 
 ==========================================  =====  ===========
 Figure                                      Model  Transistors
 ==========================================  =====  ===========
-en_a to VOUT within 0.1 % (us)              7.662  7.621
-Time error (%), limit 10                    0.53
-en_a to VOUT within 0.1 % for good (us)     7.662  7.621
-Settled VOUT minus 0.5·VDDA (mV)            0.206  0.208
-Slew, 20 to 60 % of VOUT (V/us)             0.427  0.427
-Enabled VDDA current (uA)                   26.03  26.03
+en_a to VOUT within 0.1 % (us)              2.794  3.050
+Time error (%), limit 10                    8.41
+en_a to VOUT within 0.1 % for good (us)     2.794  3.784
+Settled VOUT minus 0.5·VDDA (mV)            -0.149 -0.149
+Slew, 20 to 60 % of VOUT (V/us)             0.419  0.419
+Enabled VDDA current (uA)                   27.31  27.31
 ==========================================  =====  ===========
 
-The time error was 0.90 % at slow_cold (9.690 us against 9.604 us) and
-0.30 % at fast_hot (4.877 us against 4.863 us). At every corner VOUT
-stays in the band once it has entered it, so the time to settle for good
-equals the first entry.
-
-The settled value, slew and current agree closely because the model takes
-them from the core decks of the same corner, and the wake-up differs from
-those decks only in what drives en_a. The wake-up is set by the vmid
-residue, not by the loop. At tt vmid lands about 11 mV under its final
-value and stays there until the bias is up, the OTA's gates take about
-2 mV more as it starts, and the slew gives that back. The residue is still
-2.3 mV 4 us after en_a, against 0.6 mV of band. The model is not meant for
-the overshoot or for vmid during the slew.
+The time error was 7.09 % at slow_cold (4.315 us against 4.645 us) and
+6.95 % at fast_hot (1.471 us against 1.581 us). The settled value, slew and
+current agree closely because the model takes them from the core decks of
+the same corner, and the wake-up differs from those decks only in what
+drives en_a. The wake-up is set by the vmid residue and by the lift of
+vmid at the end of the slew. At tt the transistors leave the band once
+more after their first entry and settle for good 0.73 us later, which the
+model does not show, so the model settles for good 26 % early there. The
+model is not meant for the overshoot or for vmid during the slew.
 
 10 Sequencer verification
 =========================
@@ -495,11 +508,14 @@ kit's device generators. Both pass the kit's DRC deck and match their
 schematics in LVS in the same CI run. In the OTA the input pair is
 interdigitated in one row with the two halves mirrored about the centre,
 and the tail, the folding sources, the cascodes and the mirror are each in
-common centroid, all with dummies at the row ends. In refbuf_cbias the
-NMOS mirror on iref and the PMOS mirror on vbp use the unit fingers of the
-OTA's tail (1 um) and folding sources (2 um), mirror-symmetric about their
-axis with end dummies. Their one-unit devices flank the axis, because a
-narrower finger would change the mirror ratios across the two blocks.
+common centroid, all with dummies at the row ends. In refbuf_cbias every
+reference is drawn from several units of the finger that copies it in the
+OTA. The NMOS mirror on iref holds the reference and its three sinks, four
+2 um by 1 um fingers each, interleaved and mirror-symmetric about the
+row's centre. The PMOS mirror on vbp holds the reference and its two
+copies, two 1 um by 4.5 um fingers each, in the same way, and the vbcp and
+vbpf diodes and the NMOS line diodes sit between dummies of their own
+fingers.
 
 The project measures two of the kit's rules on each drawn block with its
 own script (scripts/layout_rules.tcl), beside the kit's deck. The table
@@ -508,8 +524,8 @@ below gives its figures in the same CI run.
 ============  ==============  ===================  =============================
 Block         N+ areas, ties  Farthest point (um)  Wide-metal spacing violations
 ============  ==============  ===================  =============================
-refbuf_ota    94, 6           6.35                 0
-refbuf_cbias  13, 1           12.17                0
+refbuf_ota    150, 5          8.35                 0
+refbuf_cbias  29, 1           13.17                0
 ============  ==============  ===================  =============================
 
 LU.b allows 20 um. Run on shapes of known answer, the kit's deck was seen to
@@ -532,10 +548,11 @@ refbuf_ota and refbuf_cbias are drawn, and the sequencer's cells come from
 the stock flow. refbuf_div, refbuf_ibias and refbuf_park are not drawn yet,
 so their areas are estimates by scripts/area_estimate.tcl. Each device
 counts with 0.5 um on every side, and the sum is scaled by the larger ratio
-of drawn area to device area of the two drawn blocks (5.0 for the OTA, 2.7
+of drawn area to device area of the two drawn blocks (4.4 for the OTA, 3.5
 for refbuf_cbias). The estimate is therefore on the high side for the
 divider, whose long rhigh strips pack more densely than the OTA's guarded
-rows. The table below gives the areas of the run of section 5.
+rows. It leaves out the divider's 7090 um² of MIM, which the plan places
+over the devices. The table below gives the areas of the run of section 5.
 
 .. include:: area.rst
 

@@ -267,7 +267,8 @@ section 5.
        it.
      - gain_mismatch, ugb_mismatch and error_mismatch, 30 samples at
        low_current; branch_share in refbuf_margin.toml; make mismatch,
-       300 samples at tt and low_current (Reference buffer mismatch tails)
+       300 samples at tt and low_current, outside CI (Reference buffer output
+       error over mismatch samples), not yet run on this design
    * - R15
      - high
      - No noise figure existed. The output gave 12.9 to 14.9 uV rms in the

@@ -300,7 +300,7 @@ cause and fix. All were found in schematic runs of the benches named.
        left at its settled window is above 20 uV. The model lands vmid at
        0.5·VDDA + LAND_MV and lets the residue decay with TAU_DIV_US, timed
        as its fall to 1/e after the slew. model_wake came to 0.53 % at tt
-       in the run of section 6 of the datasheet.
+       in the model bench at commit c5a8f9c.
    * - KICK_MV, read as vmid's peak over its final value, no longer saw the
        input pair's gate charge (model bench, schematic)
      - With the filter, vmid stays under its final value until the residue

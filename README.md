@@ -2,8 +2,9 @@
 
 fumrefbuf is a hard macro that holds half of its analog supply on the ADC
 sampling node of a wearable ECG and activity-monitor chip. An rhigh divider
-halves VDDA, and an NMOS-input folded-cascode OTA in unity-gain feedback
-copies the midpoint onto VOUT, which drives 5 to 30 pF. A
+halves VDDA behind a split MIM filter that also precharges its midpoint at
+enable, and an NMOS-input folded-cascode OTA in unity-gain feedback copies
+the midpoint onto VOUT, which drives 5 to 30 pF. A
 threshold-referenced self-biased current source (I = VGS/R on rhigh) sets
 every bias current through a wide-swing cascode bias generator and flags
 bias_ok once its current is up. A wake-up sequencer on its own logic supply
@@ -21,7 +22,7 @@ figures are in [the datasheet](doc/datasheet.rst).
 
 ```
  VDDA ──┬─────────────────────────────────────────────┐              VDDD
-        │ refbuf_div  rhigh 2 x 0.5 MOhm   vmid        │                │
+        │ refbuf_div  rhigh 2 x 0.24 MOhm  vmid        │                │
         ├─ PMOS switch ─────────────────────►┌──────┐  │       ┌────────┴───────┐
         │                                    │ OTA  ├──┼─ VOUT │  refbuf_seq    │
         │                              ┌────►│ fast │  │       │  sync, counts, │
@@ -125,7 +126,7 @@ in part. Its last lines give the violations of each rule, and it exits with
 | benches/   | ngspice decks, one per bench of signoff/refbuf.toml, the model's decks and the sequencer bench around the model |
 | layout/    | Magic Tcl scripts of the drawn OTA and cascode bias generator |
 | scripts/   | Tcl measurements of the wake, core wake and model benches, the mismatch table, the layout-rule measurement, area estimate, crossing and datasheet scripts |
-| signoff/   | sign-off configuration, locked limits copy and the pending list |
+| signoff/   | sign-off configurations (the macro, the two drawn blocks, and the saturation margin on the schematics), locked limits copies and the pending list |
 | tests/     | unit tests, sequencer testbench, planted faults, test cases |
 | doc/       | datasheet, design review, design failures, crossings, plots |
 
@@ -133,7 +134,10 @@ in part. Its last lines give the violations of each rule, and it exits with
 
 `.ci/run` checks the tools, installs the Debian packages that it needs and
 runs `make test`. Beside it, `make` runs on a clean clone of the same commit,
-so that the README's first command is tried as a new user would type it. It prints signoff/pending first. On this machine (8
-cores) the whole run took 1098 s of wall time in the fresh-clone run of
-2026-12-25 that made the figures above. It ends with SIGNOFF PASS for
-signoff/refbuf.toml and for the two drawn blocks, and exit status 0.
+so that the README's first command is tried as a new user would type it. It
+prints signoff/pending first. On this machine (8 cores) the whole run took
+@@WALL@@ s of wall time in the fresh-clone run of @@RUNDATE@@ that made the
+figures above. It ends with SIGNOFF OPEN for signoff/refbuf.toml, whose
+only failing row, the in-band noise, stands in signoff/pending, with
+SIGNOFF PASS for the two drawn blocks and the saturation margin, and with
+exit status 0.
