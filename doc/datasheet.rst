@@ -118,7 +118,7 @@ Here s is the first edge that samples bias_ok high.
 
 The figures below come from the fresh-clone CI run of .ci/run on
 2026-12-26 at commit aca4bde (``signoff run signoff/refbuf.toml`` from
-``make test``, @@WALL@@ s of wall time on 8 cores). In every transistor
+``make test``, 2958 s of wall time on 8 cores). In every transistor
 bench refbuf_ota and refbuf_cbias are simulated from their extracted
 layouts (capacitance only) and refbuf_div, refbuf_ibias and refbuf_park
 from their schematics with estimated wire loads, which the View column

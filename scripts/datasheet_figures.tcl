@@ -109,7 +109,7 @@ proc limit_text {spec} {
 # that are not drawn yet from their schematics.
 set views [dict create \
     wake extracted wake_core extracted loop extracted psrr extracted offset extracted pd extracted \
-    startup extracted bias_loop extracted biasok extracted \
+    startup extracted bias_loop extracted biasok extracted noise extracted kick extracted \
     model "model, extracted" seq "model, RTL" flow "routed layout"]
 
 proc view_of {spec} {

@@ -36,58 +36,77 @@ figures are in [the datasheet](doc/datasheet.rst).
 ## 2 Results
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-25 at commit dcecb92 (`signoff run` on every configuration from
+2026-12-26 at commit aca4bde (`signoff run` on every configuration from
 `make test`). The OTA and the cascode bias generator are simulated from
 their extracted layouts and the other analog blocks from their schematics,
-with the sequencer as kit transistor cells. The model row compares the
-real-number model with those transistors, the sequencer bench runs the RTL
-around the model, and the flow rows come from the sequencer routed by the
-stock OpenROAD flow. Each figure is the worst over the five corners of
-signoff/refbuf.limits.toml and every setting that its row runs, unless the
-row names one corner.
+with the sequencer as kit transistor cells, except the saturation margin and
+the branch share, which signoff/refbuf_margin.toml takes from the
+schematics (same commit). The model row compares the real-number model with
+those transistors, the sequencer bench runs the RTL around the model, and
+the flow rows come from the sequencer routed by the stock OpenROAD flow. The
+output noise comes from .noise; its wideband figure is an estimate of what
+one sample takes, because ngspice has no periodic noise analysis. Each
+figure is the worst over the five corners of signoff/refbuf.limits.toml and
+every setting that its row runs, unless the row names one corner.
 
 | Figure | Limit | Worst | Where |
 |--------|-------|-------|-------|
-| VOUT error after READY, typical corner | at most 4 mV | 0.28 mV | tt |
-| VOUT error after READY | at most 4 mV | 0.50 mV | fast_hot |
-| EN to VOUT settled within 0.1 % | at most 20 us | 17.54 us | low_current, WAKE_CYCLES = 15 |
-| EN to READY, EN just after a CLK edge | at most 20 us | 18.98 us | WAKE_CYCLES = 15 |
-| READY rise after VOUT settled | at least 0 us | 1.45 us | low_current, WAKE_CYCLES = 15 |
-| READY rise after VOUT settled, 30 pF, WAKE_CYCLES = 0, 1.32 V | at least 0 us | 2.67 us | low_current |
-| VOUT overshoot on wake-up | at most 10 % | 7.36 % | high_current |
-| Enabled VDDA current | at most 30 uA | 16.53 uA | tt |
-| Enabled VDDA current, stretch | at most 15 uA | 16.53 uA, missed | tt |
-| OTA open-loop gain | at least 60 dB | 68.59 dB | low_current |
-| Unity-gain bandwidth, 20 pF, fast leg off | at least 500 kHz | 553 kHz | low_current |
-| Phase margin, 5 to 30 pF, fast leg off and on | at least 60° | 71.6° | fast_hot, 5 pF |
-| VDDA ripple rejection at 1 kHz, stretch | at least 40 dB | 57.4 dB | slow_cold |
-| Offset sigma, 30 mismatch samples | at most 4 mV | 1.68 mV | tt |
-| Input pair offset sigma, extracted OTA, 30 samples | at most 4 mV | 0.85 mV | tt |
-| OTA gain with the extracted cascode bias | at least 60 dB | 68.58 dB | low_current |
-| Power-down VDDA current | at most 100 nA | 63.3 nA | fast_hot |
-| Start-up to 90 % of bias current, from ground, supply and the parked state | at most 10 us | 3.29 us | slow_cold, from supply |
-| Start-up, every one of 30 mismatch samples | at most 10 us | 2.49 us | tt, from supply |
-| Bias current after a 1 ms ramp over its normal value | 0.9 to 1.1 | 1.00 | every corner |
-| Current source loop phase margin | at least 45° | 94.8° | slow_cold |
-| Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.55 to 0.82 | low_current, slow_cold |
-| Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.56 to 0.77 | low_current, slow_cold |
-| Model against transistors, en_a to VOUT within 0.1 % | at most 10 % | 3.95 % | tt |
-| Sequencer bench failures, RTL around the model | 0 | 0 | 48 wake cases |
-| Unknown sequencer outputs after reset in Icarus | 0 | 0 | |
-| Route and antenna violations of the routed sequencer | 0 | 0 | |
-| Setup slack of the sequencer, 5 % derate | at least 0 ns | 8.94 ns | slow corner |
-| Hold slack of the sequencer, 5 % derate | at least 0 ns | 0.135 ns | fast corner |
+| VOUT error after READY, typical corner | at most 4 mV | 0.1493 mV | tt |
+| VOUT error after READY | at most 4 mV | 0.8236 mV | fast_hot |
+| EN to VOUT settled within 0.1 %, 20 pF | at most 20 us | 17.42 us | low_current wake_cycles=15 |
+| EN to READY, EN just after a CLK edge | at most 20 us | 18.98 us | slow_cold wake_cycles=15 |
+| READY rise after VOUT settled, 20 pF | at least 0 us | 1.054 us | slow_cold wake_cycles=0 |
+| READY rise after VOUT settled, 30 pF, WAKE_CYCLES = 0, 1.32 V | at least 0 us | 4.356 us | low_current cload=30p vdd=1.32 wake_cycles=0 |
+| VOUT overshoot on wake-up, 20 pF | at most 10 % | 0.5681 % | high_current wake_cycles=0 |
+| VOUT overshoot on wake-up, 5 and 30 pF (core deck) | at most 10 % | 5.687 % | high_current cload=5p wake_cycles=0 |
+| EN to VOUT settled, 5 and 30 pF (core deck) | at most 20 us | 17.45 us | low_current cload=30p wake_cycles=15 |
+| READY rise after VOUT settled, 5 and 30 pF (core deck) | at least 0 us | 0.5117 us | slow_cold cload=30p wake_cycles=0 |
+| EN to VOUT settled, 30 mismatch samples, WAKE_CYCLES = 0 (core deck) | at most 20 us | 6.175 us | tt cload=20p wake_cycles=0 sample 4 |
+| READY rise after VOUT settled, 30 mismatch samples (core deck) | at least 0 us | 3.809 us | tt cload=20p wake_cycles=0 sample 4 |
+| Enabled VDDA current | at most 30 uA | 27.31 uA | tt |
+| Enabled VDDA current, stretch | at most 15 uA | 27.31 uA, missed | tt |
+| OTA open-loop gain | at least 60 dB | 61.87 dB | fast_hot |
+| OTA open-loop gain, fast leg on | at least 60 dB | 61.62 dB | fast_hot fast=1 |
+| OTA gain, every one of 30 mismatch samples | at least 60 dB | 60.32 dB | low_current cload=20p fast=0 sample 2 |
+| Unity-gain bandwidth, 20 pF, fast leg off | at least 500 kHz | 693.5 kHz | slow_cold cload=20p fast=0 |
+| Unity-gain bandwidth, every one of 30 mismatch samples | at least 500 kHz | 702.4 kHz | low_current cload=20p fast=0 sample 23 |
+| Phase margin, 5 to 30 pF, fast leg off and on | at least 60° | 61 deg | fast_hot cload=5p fast=1 |
+| VDDA ripple rejection at 1 kHz, stretch | at least 40 dB | 54.22 dB | slow_cold |
+| VDDA ripple rejection at 1 kHz | at least 40 dB | 54.22 dB | slow_cold |
+| Offset sigma, 30 mismatch samples | at most 4 mV | 0.6076 mV | tt, sigma of 30 samples |
+| Output error, every one of 30 mismatch samples | within ±6 mV | -1.437 mV | low_current sample 9 |
+| Output noise, 0.5 to 150 Hz, 20 pF | at most 3 uV | 7.761 uV, missed | low_current |
+| Output noise, 0.5 Hz to 100 MHz, 20 pF (estimate from .noise) | at most 50 uV | 41.37 uV | fast_hot |
+| Recovery from a 2 pF sampling kick to within 0.1 % | at most 1.5 us | 1.042 us | slow_cold |
+| Power-down VDDA current | at most 100 nA | 91.79 nA | fast_hot |
+| Start-up to 90 % of bias current, from ground | at most 10 us | 1.7 us | low_current |
+| Start-up to 90 % of bias current, from supply | at most 10 us | 3.285 us | slow_cold |
+| Start-up to 90 % of bias current, from the parked state | at most 10 us | 1.389 us | low_current |
+| Bias current after a 1 ms ramp over its normal value | 0.9 to 1.1 | 1 to 1 | every corner |
+| Current source loop phase margin | at least 45° | 94.78 deg | slow_cold |
+| Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.555 to 0.822 | every corner |
+| Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.557 to 0.77 | every corner |
+| Model against transistors, en_a to VOUT within 0.1 % | at most 10 % | 8.409 % | tt |
+| Sequencer bench failures, RTL around the model | 0 | 0 | tt |
+| Unknown sequencer outputs after reset in Icarus | 0 | 0 | tt |
+| Route and antenna violations of the routed sequencer | 0 | 0 | tt |
+| Setup slack of the sequencer, 5 % derate, slow corner | at least 0 ns | 8.942 ns | tt |
+| Hold slack of the sequencer, 5 % derate, fast corner | at least 0 ns | 0.135 ns | tt |
+| Saturation margin of the OTA and bias devices, fast leg off and on | at least 50 mV | 60.87 mV | fast_hot, schematic (signoff/refbuf_margin.toml) |
+| Folded branch current over its folding source current | at least 40 % | 51.8 % | low_current, schematic (signoff/refbuf_margin.toml) |
 
-Every configuration ends with SIGNOFF PASS: signoff/refbuf.toml, with
-every row above and its four planted faults caught, and the drawn OTA and
-cascode bias generator, each with DRC and LVS (the OTA's with a planted
+signoff/refbuf.toml ends with SIGNOFF OPEN. Its one failing row, the
+in-band noise, is missed after three recorded attempts and stands in
+signoff/pending with its figure, beside the enabled-current stretch target,
+which gates nothing. Every planted fault is caught. The two drawn blocks
+each end with SIGNOFF PASS, with DRC and LVS (the OTA's with a planted
 layout fault caught), beside the project's own measurement of LU.b and the
-wide-metal spacing. The enabled current misses
-its 15 uA stretch target, which gates nothing and stands in signoff/pending
-with its reason. The datasheet gives every row at each corner with its
-view, the model, the sequencer's verification, the layouts, the areas and
-the crossings of the supply and temperature ranges beyond the five
-corners, which are kept in Reference buffer results at crossings.
+wide-metal spacing, and so does signoff/refbuf_margin.toml. The datasheet
+gives every row at each corner with its view, the noise budget, the vmid
+filter and kickback, the loads and mismatch, the model, the sequencer's
+verification, the layouts, the areas and the crossings of the supply and
+temperature ranges beyond the five corners, which are kept in Reference
+buffer results at crossings.
 
 ## 3 Use
 
@@ -136,7 +155,7 @@ in part. Its last lines give the violations of each rule, and it exits with
 runs `make test`. Beside it, `make` runs on a clean clone of the same commit,
 so that the README's first command is tried as a new user would type it. It
 prints signoff/pending first. On this machine (8 cores) the whole run took
-@@WALL@@ s of wall time in the fresh-clone run of @@RUNDATE@@ that made the
+2958 s of wall time in the fresh-clone run of 2026-12-26 that made the
 figures above. It ends with SIGNOFF OPEN for signoff/refbuf.toml, whose
 only failing row, the in-band noise, stands in signoff/pending, with
 SIGNOFF PASS for the two drawn blocks and the saturation margin, and with
