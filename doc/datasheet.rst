@@ -227,9 +227,9 @@ Front-end gain  VOUT in band, at    VOUT wideband, at   kT/C of 20 pF at
                 the electrodes      the electrodes      85 °C, at the
                                                         electrodes
 ==============  ==================  ==================  ==================
-1               7.76 uV             41 uV               15.7 uV
-10              0.776 uV           4.1 uV             1.57 uV
-100             0.0776 uV         0.41 uV           0.157 uV
+1               7.76 uV             41.0 uV             15.7 uV
+10              0.776 uV            4.10 uV             1.57 uV
+100             0.0776 uV           0.410 uV            0.157 uV
 ==============  ==================  ==================  ==================
 
 7 vmid filter, precharge and kickback
