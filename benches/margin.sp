@@ -44,19 +44,20 @@ set num_threads=1
 set always = ( xota.xm1.nsg13_lv_nmos xota.xm2.nsg13_lv_nmos
 + xota.xmt.nsg13_lv_nmos xota.xmf1.nsg13_lv_pmos xota.xmf2.nsg13_lv_pmos
 + xota.xmc1.nsg13_lv_pmos xota.xmc2.nsg13_lv_pmos
-+ xota.xmn2.nsg13_lv_nmos xota.xmm2.nsg13_lv_nmos
++ xota.xmn2.nsg13_hv_nmos xota.xmm2.nsg13_lv_nmos
 + xcbias.xmn1.nsg13_lv_nmos xcbias.xmn2.nsg13_lv_nmos
 + xcbias.xmn5.nsg13_lv_nmos xcbias.xmp3.nsg13_lv_pmos
-+ xcbias.xmp4.nsg13_lv_pmos )
++ xcbias.xmp4.nsg13_lv_pmos xcbias.xmn7.nsg13_lv_nmos )
 * Diodes are printed but left out of the figure. Their VDS equals VGS, so
 * they cannot leave saturation, while PSP's weak-inversion VDSAT of about
 * 4 kT/q leaves them a few mV of nominal margin when hot.
 set diodes = ( xota.xmm1.nsg13_lv_nmos xcbias.xmn0.nsg13_lv_nmos
-+ xcbias.xmn3.nsg13_lv_nmos xcbias.xmn4.nsg13_lv_nmos
++ xcbias.xmn3.nsg13_hv_nmos xcbias.xmn4.nsg13_lv_nmos
 + xcbias.xmp1.nsg13_lv_pmos xcbias.xmp5.nsg13_lv_pmos
-+ xcbias.xmp2.nsg13_lv_pmos )
++ xcbias.xmp2.nsg13_lv_pmos xcbias.xmp7.nsg13_lv_pmos )
 set fast_only = ( xota.xmtf.nsg13_lv_nmos
-+ xota.xmff1.nsg13_lv_pmos xota.xmff2.nsg13_lv_pmos )
++ xota.xmff1.nsg13_lv_pmos xota.xmff2.nsg13_lv_pmos
++ xota.xmrp.nsg13_lv_nmos )
 set pre = @n.xdut.xloop.
 set margin_parameter = [vsat]
 set current_parameter = [ids]

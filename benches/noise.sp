@@ -49,15 +49,18 @@ set devices = ( div xdiv.xmsw.nsg13_lv_pmos
 + fold xota.xmf1.nsg13_lv_pmos xota.xmf2.nsg13_lv_pmos
 + xota.xmff1.nsg13_lv_pmos xota.xmff2.nsg13_lv_pmos
 + pcas xota.xmc1.nsg13_lv_pmos xota.xmc2.nsg13_lv_pmos
-+ ncas xota.xmn2.nsg13_lv_nmos
++ ncas xota.xmn2.nsg13_hv_nmos
 + mirror xota.xmm1.nsg13_lv_nmos xota.xmm2.nsg13_lv_nmos
 + cbias xcbias.xmn0.nsg13_lv_nmos xcbias.xmn1.nsg13_lv_nmos
 + xcbias.xmn2.nsg13_lv_nmos xcbias.xmn5.nsg13_lv_nmos
-+ xcbias.xsn1.nsg13_lv_nmos xcbias.xsn2.nsg13_lv_nmos
-+ xcbias.xsn5.nsg13_lv_nmos xcbias.xmn3.nsg13_lv_nmos
++ xcbias.xmn7.nsg13_lv_nmos
++ xcbias.xsn1.nsg13_hv_nmos xcbias.xsn2.nsg13_hv_nmos
++ xcbias.xsn5.nsg13_hv_nmos xcbias.xsn7.nsg13_hv_nmos
++ xcbias.xmn3.nsg13_hv_nmos
 + xcbias.xmn4.nsg13_lv_nmos xcbias.xmp1.nsg13_lv_pmos
 + xcbias.xmp5.nsg13_lv_pmos xcbias.xmp2.nsg13_lv_pmos
 + xcbias.xmp3.nsg13_lv_pmos xcbias.xmp4.nsg13_lv_pmos
++ xcbias.xmp7.nsg13_lv_pmos
 + xcbias.xrn.nr1 xcbias.xrp.nr1 xcbias.xrn3.nr1
 + ibias xibias.xm1.nsg13_lv_nmos xibias.xm2.nsg13_lv_nmos
 + xibias.xnd2.nsg13_lv_nmos xibias.xmc.nsg13_lv_nmos

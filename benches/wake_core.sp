@@ -34,11 +34,12 @@ refbuf core wake-up on the sequencer's clock cycles
 * at tt (signoff sim signoff/refbuf.toml wake --corner tt --at
 * wake_cycles=0,15): en_a 0.276 ns, fast_a 0.268 ns rising and 0.251 ns
 * falling, READY 0.235 ns after the CLK pin crosses VDDD/2. The en_a and
-* fast_a sources start their edges 0.40 ns after the CLK source, which puts
-* en_a 0.28 ns after the CLK pin, because the clock buffer into 20 fF is
-* 0.12 ns slower than the en_a buffer. READY is placed t_q_ready after the
-* RTL's clock edge.
-.param t_q_en      = 0.40n
+* fast_a sources start their edges 1.5 ns after the CLK source. At tt that
+* puts en_a about 1.4 ns after the CLK pin. At sf, 85 C and 1.08 V the
+* clock buffer into 20 fF is 0.4 ns slower than the fast_a buffer, and the
+* 0.40 ns of the first version put the fall of fast_a ahead of the CLK pin.
+* READY is placed t_q_ready after the RTL's clock edge.
+.param t_q_en      = 1.5n
 .param t_q_ready   = 0.235n
 
 * ---------------------------------------------------------------------------

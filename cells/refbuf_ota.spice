@@ -8,10 +8,11 @@
 * ---------------------------------------------------------------------------
 * Input pair
 * ---------------------------------------------------------------------------
-* 192 um2 of gate each for matching and flicker noise, W/L of 192 keeps it
-* in weak inversion
-XM1   fold1 vp   tail  vss  sg13_lv_nmos w=192u l=1u ng=24
-XM2   fold2 vn   tail  vss  sg13_lv_nmos w=192u l=1u ng=24
+* 384 um2 of gate each for matching and flicker noise, W/L of 96 keeps it
+* in weak inversion. 2 um long, because the drain conductance of a 1 um
+* pair set the folding node's resistance at 85 C.
+XM1   fold1 vp   tail  vss  sg13_lv_nmos w=192u l=2u ng=24
+XM2   fold2 vn   tail  vss  sg13_lv_nmos w=192u l=2u ng=24
 
 * ---------------------------------------------------------------------------
 * Tail
@@ -30,13 +31,14 @@ XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=12u l=1u ng=12
 * ---------------------------------------------------------------------------
 * Folding sources
 * ---------------------------------------------------------------------------
-* 27 units of the 1 um by 4.5 um vbp finger, tail/2 plus a 5.6 uA branch at
-* tt, so the branch keeps 51 % or more of the source at every corner. Long
-* and in strong inversion, because a source's flicker current goes as I/L^2.
+* 34 units of the 1.5 um by 4.5 um vbp finger, tail/2 plus a 4 uA branch
+* at tt, so the branch keeps 42 % or more of the source at every crossing.
+* Long, because a source's flicker current goes as I/L^2, and wide for a
+* VDSAT that leaves the cascode 50 mV at high_current with the fast leg on.
 * Not longer, because their gate load on vbp sets how fast the line comes
 * up at enable, and 10 um sources let the tail run ahead of them.
-XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=27u l=4.5u ng=27
-XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=27u l=4.5u ng=27
+XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=51u l=4.5u ng=34
+XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=51u l=4.5u ng=34
 * 14 short units of the vbpf finger, about half the source. Their noise
 * does not count, and a small gate load lets gpf come down before the fast
 * tail is on.
@@ -46,10 +48,10 @@ XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=7u l=1u ng=14
 * ---------------------------------------------------------------------------
 * PMOS cascodes
 * ---------------------------------------------------------------------------
-* 8 units of the vbcp finger. 2 um long, because at hot crossings this side
-* sets the output resistance.
-XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=32u l=2u ng=8
-XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=32u l=2u ng=8
+* 12 units of 4 um, W/L of 24 for a low VDSAT at high_current. 2.5 um long
+* gained 0.8 dB but took 4 degrees of phase margin at 5 pF.
+XMC1  mir   vbcp fold1 vdda sg13_lv_pmos w=48u l=2u ng=12
+XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=48u l=2u ng=12
 
 * ---------------------------------------------------------------------------
 * Slew clamps
@@ -59,23 +61,42 @@ XMC2  vout  vbcp fold2 vdda sg13_lv_pmos w=32u l=2u ng=8
 * device then leaves saturation, and the change of its gate charge pulls
 * the 1 MOhm vmid node, so VOUT overshoots. Each clamp holds its folding
 * node at about vbp - 0.35 V and is off in normal operation. Its drain is
-* on en, not vdda, because vbp sits at vdda in power-down.
-XCL1  en    vbp  fold1 vss  sg13_lv_nmos w=3u  l=0.3u
-XCL2  en    vbp  fold2 vss  sg13_lv_nmos w=3u  l=0.3u
+* on en, not vdda, and its gate on gcl, which follows vbp when enabled and
+* sits at vss in power-down. With the gate on vbp, as vbp sits at vdda in
+* power-down, the two clamps drew 8.6 nA of gate current at fast_hot.
+XCL1  en    gcl  fold1 vss  sg13_lv_nmos w=3u  l=0.3u
+XCL2  en    gcl  fold2 vss  sg13_lv_nmos w=3u  l=0.3u
+XSC1  gcl   enb  vbp  vdda sg13_lv_pmos w=0.5u l=1u
+XSC2  gcl   enb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 
 * ---------------------------------------------------------------------------
 * NMOS mirror, cascoded on the output side
 * ---------------------------------------------------------------------------
-* 8 units of the vbcn finger, 2 um long, because NMOS output resistance is
-* poor in weak inversion
-XMN2  vout  vbcn src2  vss  sg13_lv_nmos w=32u l=2u ng=8
-* The diode side has no cascode. At low_current the threshold is too low
-* for a cascode and the mirror under it both to stay 50 mV into
-* saturation, and the long mirror keeps the error from the unequal drains
-* small. 10 um long at a low gm/ID for flicker noise, and wide enough that
-* VDSAT with the fast leg on stays inside the window that vbcn sets.
-XMM1  mir   mir  vss   vss  sg13_lv_nmos w=7.5u l=10u ng=3
-XMM2  src2  mir  vss   vss  sg13_lv_nmos w=7.5u l=10u ng=3
+* Thick-oxide cascode. A thin-oxide NMOS reaches a gm/gds of only 30 to 40
+* at any length, which held the gain to 52 dB at high_current. The thick
+* device gives 100 to 150 at 1 um. 64 units of 6 um, because its threshold
+* plus the mirror's drain must leave room for the vbcn source at 1.08 V.
+XMN2  vout  vbcn src2  vss  sg13_hv_nmos w=384u l=1u ng=64
+* The diode side has no cascode, because the mirror's own drain then sits
+* at VGS, far above the output side, and the error from the unequal drains
+* stays small at the gain of the cascode. W/L of 5 keeps VDSAT with the
+* fast leg on under 200 mV at high_current. 5 um long, because 7 um put
+* the mirror pole inside the phase margin row at 5 pF and 4 um raised the
+* flicker noise by half.
+XMM1  mir   mir  vss   vss  sg13_lv_nmos w=25u l=5u ng=10
+XMM2  src2  mir  vss   vss  sg13_lv_nmos w=25u l=5u ng=10
+
+* ---------------------------------------------------------------------------
+* Fast-leg share of the PMOS cascode line
+* ---------------------------------------------------------------------------
+* The fast leg nearly doubles the cascode current and raises its VSG, which
+* takes 30 mV off the folding sources. A sixth of the vbcp diode's current
+* joins it while the leg is on, so the line follows. The thick-oxide switch
+* leaks picoamperes in power-down, where a thin-oxide NMOS leaks 10 nA per
+* um at fast_hot.
+XMRP  vbcp  vbnf  srp  vss  sg13_lv_nmos w=0.5u l=2u
+XSRP  srp   fast  vss  vss  sg13_hv_nmos w=1u   l=0.5u
+XKR   srp   en    vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 
 * ---------------------------------------------------------------------------
 * Fast-leg gate switches
