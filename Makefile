@@ -43,13 +43,15 @@ rules: $(LAYOUTS)
 # ---------------------------------------------------------------------------
 # Crossings, outside CI
 # ---------------------------------------------------------------------------
-# Every short bench at the 40 crossings, then the wake deck at the
-# crossings where they showed the worst figures.
+# Every short bench and the saturation margin at the 40 crossings, then
+# the wake deck at the crossings where they showed the worst figures.
 WAKE_CROSSINGS := ss_0c_1v08_wcs,ss_0c_1v32_bcs,sf_0c_1v08_wcs,fs_85c_1v08_wcs,sf_85c_1v08_bcs,ff_85c_1v32_bcs,fs_0c_1v32_bcs,tt_85c_1v08_wcs
 
 crossings: netlist $(LAYOUTS)
 	tclsh scripts/crossings.tcl -table build/crossings/short.txt \
 	    -rst doc/crossings_short.rst loop psrr pd startup bias_loop biasok
+	tclsh scripts/crossings.tcl -table build/crossings/margin.txt \
+	    -rst doc/crossings_margin.rst -config signoff/refbuf_margin.toml margin
 	tclsh scripts/crossings.tcl -table build/crossings/wake.txt \
 	    -rst doc/crossings_wake.rst -corners $(WAKE_CROSSINGS) wake
 

@@ -2,12 +2,13 @@
 # crossings.tcl  benches at the crossings of the supply and temperature ranges
 # ---------------------------------------------------------------------------
 # tclsh scripts/crossings.tcl ?-jobs N? ?-corners a,b? ?-table FILE? ?-rst FILE?
-#                             ?-reuse? BENCH ...
+#                             ?-config FILE? ?-reuse? BENCH ...
 #
 # Every MOS corner is crossed with 0 and 85 C, VDDA at 1.08 and 1.32 V, and
 # rhigh and MIM at bcs and wcs. VDDD sits at the other end of its range from
-# VDDA. The corners are written into build/crossings/crossings.toml, which
-# includes signoff/refbuf.toml, so the benches and rows are the sign-off ones.
+# VDDA. The corners are written into a configuration under build/crossings
+# that includes signoff/refbuf.toml, or the file given with -config, so the
+# benches and rows are the sign-off ones.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -17,6 +18,7 @@ set only    {}
 set table   ""
 set rst     ""
 set reuse   0
+set base    signoff/refbuf.toml
 set benches {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
@@ -25,6 +27,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         -corners { set only  [split [lindex $argv [incr index]] ,] }
         -table   { set table [lindex $argv [incr index]] }
         -rst     { set rst   [lindex $argv [incr index]] }
+        -config  { set base  [lindex $argv [incr index]] }
         -reuse   { set reuse 1 }
         default  { lappend benches $word }
     }
@@ -42,7 +45,7 @@ proc corner_name {process temp vdd passives} {
 }
 
 set corners {}
-set text "# written by scripts/crossings.tcl\ninclude = \"signoff/refbuf.toml\"\nname = \"crossings\"\n"
+set text "# written by scripts/crossings.tcl\ninclude = \"$base\"\nname = \"crossings\"\n"
 foreach process {tt ss ff sf fs} {
     foreach temp {0 85} {
         foreach vdd {1.08 1.32} {
@@ -76,7 +79,7 @@ if {[llength $only]} {
 
 set folder [file join build crossings]
 file mkdir $folder
-set config [file join $folder crossings.toml]
+set config [file join $folder crossings_[file rootname [file tail $base]].toml]
 set channel [open $config w]
 puts -nonewline $channel $text
 close $channel
@@ -142,7 +145,12 @@ foreach corner $corners {
     }
 }
 
-set report "Crossings run by scripts/crossings.tcl: [join $benches {, }] on [llength $corners] corners, signoff exit status $status.\n\n"
+# The commit names the design that the figures belong to
+if {[catch {exec git describe --always --dirty} commit]} {
+    puts stderr "crossings: no commit to name: $commit"
+    exit 2
+}
+set report "Crossings run by scripts/crossings.tcl at commit $commit: [join $benches {, }] on [llength $corners] corners, signoff exit status $status.\n\n"
 foreach line $lines {
     append report [format "%-18s %-26s %s\n" {*}$line]
 }
@@ -178,6 +186,8 @@ set columns {
     {"start vdd us"       startup    ""                 vdd_us            max}
     {"start park us"      startup    ""                 parked_us         max}
     {"bias PM deg"        bias_loop  ""                 pm_deg            min}
+    {"sat mV"             margin     ""                 sat_mv            min}
+    {"branch %"           margin     ""                 branch_pct        min}
     {"ok rise"            biasok     ""                 trip_rise_ratio   min}
     {"ok fall"            biasok     ""                 trip_fall_ratio   min}
     {"settle us"          wake       "*"                settle_us         max}
@@ -231,8 +241,8 @@ if {$rst ne ""} {
     }
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
     set stamp [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-    set text ".. Written by scripts/crossings.tcl (make crossings) on $stamp from\n"
-    append text ".. [file tail $log]. Do not edit by hand.\n\n$rule\n"
+    set text ".. Written by scripts/crossings.tcl (make crossings) on $stamp at commit\n"
+    append text ".. $commit from [file tail $log]. Do not edit by hand.\n\n$rule\n"
     foreach row $rows number [lsearch -all $rows *] {
         append text [string trimright [join [lmap cell $row width $widths {format "%-${width}s" $cell}] "  "]] "\n"
         if {$number == 0} {
