@@ -30,20 +30,22 @@ source [file join [file dirname [info script]] draw.tcl]
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
-# One finger per generator call, gate contact on top only and no vias, so
-# that every terminal is reached by stubs drawn here.
-set mos_options {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+# One finger per generator call, one gate contact and no vias, so that every
+# terminal is reached by stubs drawn here.
+set mos_options {nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
 
 # Half the width that a finger, its stubs and their via pads take up
 proc half_extent {l} {
     return [expr {$l / 2.0 + 0.46}]
 }
 
-# Places a finger with its gate contact centred on (x, gate_y)
-proc place_mos {name model w l x gate_y} {
+# Places a finger with its gate contact centred on (x, gate_y), above the
+# finger (side top) or below it (side bottom)
+proc place_mos {name model w l x gate_y side} {
     global mos_options device
+    set contacts [expr {$side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
     box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$model $name w $w l $l {*}$mos_options
+    magic::gencell sg13g2::sg13_$model $name w $w l $l {*}$mos_options {*}$contacts
     load refbuf_cbias
     lassign [label_at $name/G] gx gy
     move_cell $name [expr {$x - $gx}] [expr {$gate_y - $gy}]
@@ -76,7 +78,8 @@ proc bridge {name terminal} {
     lassign $device($name,G) gx gy
     set x [stub_x $name $terminal]
     set y_terminal [lindex $device($name,$terminal) 1]
-    wire1 $x $y_terminal [expr {$gy + 0.08}]
+    set y_end [expr {$y_terminal < $gy ? $gy + 0.08 : $gy - 0.08}]
+    wire1 $x $y_terminal $y_end
     rect metal1 $gx [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
 }
 
@@ -107,45 +110,68 @@ proc track_paint {key} {
         [expr {[lindex $xs end] + 0.15}] [expr {$track($key) + 0.15}]
 }
 
+# Stacks a channel's tracks one pitch apart from one pitch above base
+proc stack_tracks {keys base} {
+    global track pitch_track
+    set k 1
+    foreach key $keys {
+        set track($key) [expr {$base + $k * $pitch_track}]
+        incr k
+    }
+    return $track([lindex $keys end])
+}
+
 set pitch_track 0.70
 
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
-# Rows from the bottom: NMOS mirror on iref, switches and NMOS line diodes,
-# PMOS mirror on vbp with the vbpf and vbcp diodes beside it. Every
-# reference is drawn in units of the finger that copies it in the OTA (tail,
-# fast tail, mirror cascode, folding source, fast-leg source, output
-# cascode), with a dummy of that finger at each end of its group, because
-# narrower fingers here once moved the OTA's bias by up to 13 % through the
-# narrow-width effect. The iref and vbp mirrors interleave the reference
-# with its copies, mirror-symmetric about their centres.
-set mirror_n {dn n0 n1 n2 n5 n0 n1 n2 n5 n5 n2 n1 n0 n5 n2 n1 n0 dn}
-set mirror_p {d5 p5 p5 d5 dp p1 p3 p4 p4 p3 p1 dp d2 p2 p2 d2}
-set misc_row {sn1 sn2 sn5 d3 mn3 mn3 d3 d4 mn4 mn4 d4}
+# Rows from the bottom: NMOS mirror on iref with the vbnf diode, thick-oxide
+# sink switches with the vbcn replica, then three PMOS rows in one NWell.
+# The vbp row sits under the first vdda rail and the lower vbpl row over it,
+# turned so that both gate tracks face the rail. The upper vbpl row sits
+# under the second rail.
+#
+# Every reference is drawn in units of the finger that copies it in the OTA
+# (tail, fast tail, folding source, fast-leg source), with a dummy of that
+# finger at each end of its group, because narrower fingers here once moved
+# the OTA's bias by up to 13 % through the narrow-width effect. The vbcp
+# replica uses the folding source finger too. The iref mirror interleaves
+# the reference with its four sinks and the vbp mirror its diode with the
+# vbnf source, both mirror-symmetric about their centres. The vbpl diode and
+# the vbcn source alternate in pairs, in opposite order in the two rows.
+set mirror_n {dn n0 n1 n2 n5 n7 n0 n1 n2 n5 n7 n7 n5 n2 n1 n0 n7 n5 n2 n1 n0 dn d4 mn4 mn4 d4}
+set thick_n  {sn1 sn2 sn5 sn7 d3 mn3 d3}
+set vbp_p    {mcl dp p1 p4 p1 p4 p1 dp p2 p2 p2 dp}
+set vbpl_a   {dl p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 dl d5 p5 p5 d5}
+set vbpl_b   {dl p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 dl}
 
-# slot  model  w     l     drain  gate  source
+# slot  model    w     l     drain  gate  source
 array set role {
-    n0   {nmos  2.00  1.00  iref   iref  vss}
-    n1   {nmos  2.00  1.00  sn1    iref  vss}
-    n2   {nmos  2.00  1.00  sn2    iref  vss}
-    n5   {nmos  2.00  1.00  sn5    iref  vss}
-    dn   {nmos  2.00  1.00  vss    vss   vss}
-    p1   {pmos  1.00  4.50  vbp    vbp   vdda}
-    p3   {pmos  1.00  4.50  vbcn   vbp   vdda}
-    p4   {pmos  1.00  4.50  vbnf   vbp   vdda}
-    dp   {pmos  1.00  4.50  vdda   vdda  vdda}
-    p5   {pmos  0.50  1.00  vbpf   vbpf  vdda}
-    d5   {pmos  0.50  1.00  vdda   vdda  vdda}
-    p2   {pmos  4.00  2.00  vbcp   vbcp  pc}
-    d2   {pmos  4.00  2.00  vdda   vdda  vdda}
-    sn1  {nmos  2.00  0.50  vbp    en    sn1}
-    sn2  {nmos  2.00  0.50  vbcp   en    sn2}
-    sn5  {nmos  2.00  0.50  vbpf   en    sn5}
-    mn3  {nmos  4.00  2.00  vbcn   vbcn  nc}
-    d3   {nmos  4.00  2.00  vss    vss   vss}
-    mn4  {nmos  1.00  1.00  vbnf   vbnf  vss}
-    d4   {nmos  1.00  1.00  vss    vss   vss}
+    n0   {lv_nmos  2.00  1.00  iref   iref  vss}
+    n1   {lv_nmos  2.00  1.00  vbp    iref  sn1}
+    n2   {lv_nmos  2.00  1.00  vbcp   iref  sn2}
+    n5   {lv_nmos  2.00  1.00  vbpf   iref  sn5}
+    n7   {lv_nmos  2.00  1.00  vbpl   iref  sn7}
+    dn   {lv_nmos  2.00  1.00  vss    vss   vss}
+    mn4  {lv_nmos  1.00  1.00  vbnf   vbnf  vss}
+    d4   {lv_nmos  1.00  1.00  vss    vss   vss}
+    sn1  {hv_nmos  8.00  0.50  sn1    en    vss}
+    sn2  {hv_nmos  8.00  0.50  sn2    en    vss}
+    sn5  {hv_nmos  8.00  0.50  sn5    en    vss}
+    sn7  {hv_nmos  8.00  0.50  sn7    en    vss}
+    mn3  {hv_nmos  3.00  1.00  vbcn   vbcn  nc}
+    d3   {hv_nmos  3.00  1.00  vss    vss   vss}
+    mcl  {lv_pmos  0.50  0.50  vbpl   en    vdda}
+    p1   {lv_pmos  1.50  4.50  vbp    vbp   vdda}
+    p4   {lv_pmos  1.50  4.50  vbnf   vbp   vdda}
+    p2   {lv_pmos  1.50  4.50  vbcp   vbcp  pc}
+    dp   {lv_pmos  1.50  4.50  vdda   vdda  vdda}
+    p7   {lv_pmos  2.00  2.00  vbpl   vbpl  vdda}
+    p3   {lv_pmos  2.00  2.00  vbcn   vbpl  vdda}
+    dl   {lv_pmos  2.00  2.00  vdda   vdda  vdda}
+    p5   {lv_pmos  0.50  1.00  vbpf   vbpf  vdda}
+    d5   {lv_pmos  0.50  1.00  vdda   vdda  vdda}
 }
 
 set gap_device 0.34
@@ -165,14 +191,6 @@ proc row_span {slots} {
     return $span
 }
 
-# The joins and the tie column take the left margin
-set margin_left [expr {0.60 + 5 * $pitch_track + 0.60}]
-set widest_row 0.0
-foreach slots [list $mirror_n $misc_row $mirror_p] {
-    set widest_row [expr {max($widest_row, [row_span $slots])}]
-}
-set axis [expr {$margin_left + $widest_row / 2.0}]
-
 proc widest {slots} {
     global role
     set widths {}
@@ -183,39 +201,95 @@ proc widest {slots} {
 }
 
 # Vertical budget
-set rail_vss     0.30
-set rail_half    0.30
-set mirror_gate  [expr {$rail_vss + $rail_half + 0.60 + [widest $mirror_n] + 0.22}]
+set rail_vss  0.30
+set rail_half 0.30
+set gate_n    [expr {$rail_vss + $rail_half + 0.60 + [widest $mirror_n] + 0.22}]
 
 # Channel between the mirror and the switches, from the bottom
-set c2_keys {sn1.l sn2.l sn5.l sn1.u sn2.u sn5.u vss.u nc.u}
-set k 1
-foreach key $c2_keys {
-    set track($key) [expr {$mirror_gate + $k * $pitch_track}]
-    incr k
-}
-set misc_gate [expr {$track(nc.u) + 0.15 + 0.45 + [widest $misc_row] + 0.22}]
+set c2_top [stack_tracks {
+    vbp.l vbcp.l vbpf.l vbpl.l vbnf.l sn1.l sn2.l sn5.l sn7.l
+    sn1.u sn2.u sn5.u sn7.u vss.u nc.u
+} $gate_n]
+set gate_thick [expr {$c2_top + 0.15 + 0.45 + [widest $thick_n] + 0.22}]
 
-# Channel between the switches and the PMOS row, from the bottom
-set c1_keys {vbp.l vbcp.l vbpf.l vbcn.l vbnf.l vbp.u vbcn.u vbnf.u vbpf.u vbcp.u pc.u}
-set k 1
-foreach key $c1_keys {
-    set track($key) [expr {$misc_gate + $k * $pitch_track}]
-    incr k
-}
-set pmos_gate [expr {$track(pc.u) + 0.15 + 0.45 + [widest $mirror_p] + 0.22}]
-set rail_vdda [expr {$pmos_gate + 1.00}]
-set top_edge  [expr {$rail_vdda + 0.15 + 0.45}]
+# Channel between the switches and the vbp row, from the bottom
+set c1_top [stack_tracks {vbcn.l vbp.u vbnf.u vbcp.u vbpl.u pc.u} $gate_thick]
+set gate_vbp  [expr {$c1_top + 0.15 + 0.45 + [widest $vbp_p] + 0.22}]
+set rail_mid  [expr {$gate_vbp + 1.00}]
+set gate_vbpl [expr {$rail_mid + 1.00}]
 
-set track(iref.gate) $mirror_gate
-set track(en.gate)   $misc_gate
-set track(vbp.gate)  $pmos_gate
+# Channel between the two vbpl rows, from the bottom
+set c3_base [expr {$gate_vbpl + 0.22 + [widest $vbpl_a] + 0.45 + 0.15 - $pitch_track}]
+set c3_top  [stack_tracks {vbpl.a vbcn.a vbpf.a vbpl.b vbcn.b} $c3_base]
+set gate_top [expr {$c3_top + 0.15 + 0.45 + [widest $vbpl_b] + 0.22}]
+set rail_top [expr {$gate_top + 1.00}]
+set top_edge [expr {$rail_top + 0.15 + 0.45}]
+
+# Gate tracks. The clamp is the first finger of the vbp row, so its en piece
+# runs left to its join at the height of the vbp gate track without meeting it.
+set track(iref.gate)   $gate_n
+set track(en.gate)     $gate_thick
+set track(vbp.gate)    $gate_vbp
+set track(en.pmos)     $gate_vbp
+set track(vbpl.gate.a) $gate_vbpl
+set track(vbpl.gate.b) $gate_top
+
+# ---------------------------------------------------------------------------
+# Joins
+# ---------------------------------------------------------------------------
+# net   keys joined by a metal1 column left of the rows
+set joins {
+    vbp   {vbp.l vbp.u}
+    vbcp  {vbcp.l vbcp.u}
+    vbnf  {vbnf.l vbnf.u}
+    vbpf  {vbpf.l vbpf.a}
+    vbpl  {vbpl.l vbpl.u vbpl.a vbpl.b}
+    vbcn  {vbcn.l vbcn.a vbcn.b}
+    sn1   {sn1.l sn1.u}
+    sn2   {sn2.l sn2.u}
+    sn5   {sn5.l sn5.u}
+    sn7   {sn7.l sn7.u}
+    en    {en.gate en.pmos}
+}
+
+# Columns are taken from the rows outwards, lowest join first, and two joins
+# share a column when their spans stay a pitch apart.
+set spans {}
+foreach {net keys} $joins {
+    set ys {}
+    foreach key $keys {
+        lappend ys $track($key)
+    }
+    lappend spans [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+set column_tops {}
+foreach span [lsort -real -index 1 $spans] {
+    lassign $span net low high
+    set column 0
+    while {$column < [llength $column_tops] &&
+           [lindex $column_tops $column] + $pitch_track > $low} {
+        incr column
+    }
+    lset column_tops $column $high
+    set join_column($net) $column
+}
+set join_count [llength $column_tops]
+
+# The joins and the tie column take the left margin
+set margin_left [expr {0.60 + $join_count * $pitch_track + 0.60}]
+set widest_row 0.0
+foreach slots [list $mirror_n $thick_n $vbp_p $vbpl_a $vbpl_b] {
+    set widest_row [expr {max($widest_row, [row_span $slots])}]
+}
+set axis       [expr {$margin_left + $widest_row / 2.0}]
+set left_edge  [expr {$axis - $widest_row / 2.0}]
+set right_edge [expr {$axis + $widest_row / 2.0}]
 
 # ---------------------------------------------------------------------------
 # Device placement
 # ---------------------------------------------------------------------------
 # Each row is packed by its fingers' own extents and centred on the axis
-proc place_row {slots gate_y} {
+proc place_row {slots gate_y side} {
     global role count axis gap_device
     set placed {}
     set x [expr {$axis - [row_span $slots] / 2.0}]
@@ -224,115 +298,119 @@ proc place_row {slots gate_y} {
         incr count($slot)
         set name x$slot\_$count($slot)
         set x [expr {$x + [half_extent $l]}]
-        place_mos $name $model $w $l $x $gate_y
+        place_mos $name $model $w $l $x $gate_y $side
         lappend placed $name $slot
         set x [expr {$x + [half_extent $l] + $gap_device}]
     }
     return $placed
 }
 
-set row_n [place_row $mirror_n $mirror_gate]
-set row_m [place_row $misc_row $misc_gate]
-set row_p [place_row $mirror_p $pmos_gate]
-
-set left_edge  [expr {$axis - $widest_row / 2.0}]
-set right_edge [expr {$axis + $widest_row / 2.0}]
+set row_mirror [place_row $mirror_n $gate_n     top]
+set row_thick  [place_row $thick_n  $gate_thick top]
+set row_vbp    [place_row $vbp_p    $gate_vbp   top]
+set row_vbpl_a [place_row $vbpl_a   $gate_vbpl  bottom]
+set row_vbpl_b [place_row $vbpl_b   $gate_top   top]
 
 # ---------------------------------------------------------------------------
-# Mirror row wiring
+# Row wiring
 # ---------------------------------------------------------------------------
-foreach {name slot} $row_n {
-    lassign $role($slot) model w l drain gate source
-    stub $name S $rail_vss 0
-    if {[is_dummy $slot]} {
-        stub $name D $rail_vss 0
-        bridge $name S
-        continue
-    }
-    track_add iref.gate [gate_via $name]
-    if {$drain eq "iref"} {
-        bridge $name D
+# Sources and drains land on the row's rail or on the track that routes
+# names for their net. A gate goes to its gate track where the row has one,
+# and a diode's drain is bridged to its gate.
+proc land {name terminal net routes rail_y} {
+    global track
+    set key [dict get $routes $net]
+    if {$key eq "rail"} {
+        stub $name $terminal $rail_y 0
     } else {
-        track_add $drain.l [stub $name D $track($drain.l)]
+        track_add $key [stub $name $terminal $track($key)]
     }
 }
 
-# ---------------------------------------------------------------------------
-# Switch row wiring
-# ---------------------------------------------------------------------------
-foreach {name slot} $row_m {
-    lassign $role($slot) model w l drain gate source
-    if {[is_dummy $slot]} {
-        track_add vss.u [stub $name S $track(vss.u)]
-        track_add vss.u [stub $name D $track(vss.u)]
-        bridge $name S
-        continue
-    }
-    track_add $drain.l [stub $name D $track($drain.l)]
-    track_add $source.u [stub $name S $track($source.u)]
-    if {$gate eq "en"} {
-        track_add en.gate [gate_via $name]
-    } else {
-        bridge $name D
-    }
-}
-
-# ---------------------------------------------------------------------------
-# PMOS row wiring
-# ---------------------------------------------------------------------------
-foreach {name slot} $row_p {
-    lassign $role($slot) model w l drain gate source
-    switch -- [expr {[is_dummy $slot] ? "dummy" : $slot}] {
-        dummy {
-            stub $name S $rail_vdda 0
-            stub $name D $rail_vdda 0
+proc wire_row {placed rail_y routes gates} {
+    global role
+    foreach {name slot} $placed {
+        lassign $role($slot) model w l drain gate source
+        if {[is_dummy $slot]} {
+            land $name S $source $routes $rail_y
+            land $name D $drain $routes $rail_y
             bridge $name S
+            continue
         }
-        p5 {
-            stub $name S $rail_vdda 0
-            track_add vbpf.u [stub $name D $track(vbpf.u)]
+        if {[dict exists $routes $drain]} {
+            land $name D $drain $routes $rail_y
+        } elseif {$drain ne $gate} {
+            error "$name: no route for its drain $drain"
+        }
+        land $name S $source $routes $rail_y
+        if {[dict exists $gates $gate]} {
+            track_add [dict get $gates $gate] [gate_via $name]
+        }
+        if {$drain eq $gate} {
             bridge $name D
-        }
-        p2 {
-            track_add pc.u [stub $name S $track(pc.u)]
-            track_add vbcp.u [stub $name D $track(vbcp.u)]
-            bridge $name D
-        }
-        default {
-            stub $name S $rail_vdda 0
-            track_add vbp.gate [gate_via $name]
-            track_add $drain.u [stub $name D $track($drain.u)]
-            if {$drain eq "vbp"} {
-                bridge $name D
-            }
         }
     }
+}
+
+wire_row $row_mirror $rail_vss {
+    vss  rail    vbp  vbp.l   vbcp vbcp.l  vbpf vbpf.l  vbpl vbpl.l
+    vbnf vbnf.l  sn1  sn1.l   sn2  sn2.l   sn5  sn5.l   sn7  sn7.l
+} {iref iref.gate}
+
+wire_row $row_thick {} {
+    vss  vss.u   sn1  sn1.u   sn2  sn2.u   sn5  sn5.u   sn7  sn7.u
+    nc   nc.u    vbcn vbcn.l
+} {en en.gate}
+
+wire_row $row_vbp $rail_mid {
+    vdda rail    vbp  vbp.u   vbnf vbnf.u  vbcp vbcp.u  pc   pc.u
+    vbpl vbpl.u
+} {vbp vbp.gate en en.pmos}
+
+wire_row $row_vbpl_a $rail_mid {
+    vdda rail    vbpl vbpl.a  vbcn vbcn.a  vbpf vbpf.a
+} {vbpl vbpl.gate.a}
+
+wire_row $row_vbpl_b $rail_top {
+    vdda rail    vbpl vbpl.b  vbcn vbcn.b
+} {vbpl vbpl.gate.b}
+
+# ---------------------------------------------------------------------------
+# Thick-oxide row ties
+# ---------------------------------------------------------------------------
+# The row sits too far above the vss rail for LU.b, so a substrate tie
+# stands at each end of it, dropped to the vss track. The ties are
+# thick-oxide taps, which keeps them inside the row's ThickGateOx and every
+# thin active well clear of its edge.
+set thick_span [row_span $thick_n]
+set thick_top  [expr {$gate_thick - 0.22}]
+set thick_low  [expr {$thick_top - [widest $thick_n]}]
+foreach x [list [expr {$axis - $thick_span / 2.0 - 0.60}] \
+        [expr {$axis + $thick_span / 2.0 + 0.60}]] {
+    rect hvpsubdiff [expr {$x - 0.15}] $thick_low [expr {$x + 0.15}] $thick_top
+    rect hvpsubdiffcont [expr {$x - 0.08}] [expr {$thick_low + 0.07}] \
+        [expr {$x + 0.08}] [expr {$thick_top - 0.07}]
+    wire1 $x $track(vss.u) [expr {$thick_top - 0.02}]
+    via $x $track(vss.u)
+    track_add vss.u $x
 }
 
 # ---------------------------------------------------------------------------
 # Joins at the left end
 # ---------------------------------------------------------------------------
-set join_x [expr {$left_edge - 0.60}]
-foreach net {vbp vbcp vbpf vbcn vbnf} {
-    wire1 $join_x $track($net.l) $track($net.u)
-    foreach part {l u} {
-        via $join_x $track($net.$part)
-        track_add $net.$part $join_x
+foreach {net keys} $joins {
+    set x [expr {$left_edge - 0.60 - $join_column($net) * $pitch_track}]
+    set ys {}
+    foreach key $keys {
+        via $x $track($key)
+        track_add $key $x
+        lappend ys $track($key)
     }
-    set join_x [expr {$join_x - $pitch_track}]
-}
-set join_x [expr {$left_edge - 0.60}]
-foreach net {sn1 sn2 sn5} {
-    wire1 $join_x $track($net.l) $track($net.u)
-    foreach part {l u} {
-        via $join_x $track($net.$part)
-        track_add $net.$part $join_x
-    }
-    set join_x [expr {$join_x - $pitch_track}]
+    wire1 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
 # vss channel track down to the rail, over a substrate tie column
-set tie_x [expr {$left_edge - 0.60 - 5 * $pitch_track}]
+set tie_x [expr {$left_edge - 0.60 - $join_count * $pitch_track}]
 wire1 $tie_x $rail_vss $track(vss.u)
 via $tie_x $track(vss.u)
 track_add vss.u $tie_x
@@ -346,20 +424,21 @@ rect psubdiffcont [expr {$tie_x - 0.08}] [expr {$rail_vss - 0.08}] \
 # ---------------------------------------------------------------------------
 # Straight segments joined in series by metal1 at alternate ends. Every
 # resistor's top contacts line up one spacing under the wiring levels.
-set lane_pc   [expr {$right_edge + 0.60}]
+set strap_x   [expr {$right_edge + 0.60}]
+set lane_pc   [expr {$strap_x + $pitch_track}]
 set lane_iref [expr {$lane_pc + $pitch_track}]
 set lane_nc   [expr {$lane_iref + $pitch_track}]
 
-set level(iref) [expr {$rail_vdda - $rail_half - 0.45 - 2 * $pitch_track}]
+set level(iref) [expr {$rail_top - $rail_half - 0.45 - 2 * $pitch_track}]
 set level(nc)   [expr {$level(iref) + $pitch_track}]
 set level(pc)   [expr {$level(nc) + $pitch_track}]
 set top_contact [expr {$level(iref) - $pitch_track}]
 
 # name  segments  length
 set resistors {
-    xrn3  8  20.0
+    xrn3  2  25.0
     xrn   2  10.0
-    xrp  10  19.0
+    xrp   4  22.0
 }
 
 set x [expr {$lane_nc + 1.00}]
@@ -390,7 +469,7 @@ foreach {name segments length} $resistors {
 lassign $top(xrn3,0) px py
 wire1 $px $py $level(nc)
 via $px $level(nc)
-lassign $top(xrn3,7) vx vy
+lassign $top(xrn3,1) vx vy
 via $vx $vy
 rect metal2 [expr {$vx - 0.15}] $rail_vss [expr {$vx + 0.15}] $vy
 via $vx $rail_vss
@@ -406,8 +485,8 @@ set vbn_patch [list [expr {$bx - 0.23}] [expr {$by - 0.10}] [expr {$bx + 0.23}] 
 lassign $top(xrp,0) cx cy
 wire1 $cx $cy $level(pc)
 via $cx $level(pc)
-lassign $top(xrp,9) dx dy
-wire1 $dx $dy $rail_vdda
+lassign $top(xrp,3) dx dy
+wire1 $dx $dy $rail_top
 
 # Lanes from the channel tracks up to the levels
 wire1 $lane_pc $track(pc.u) $level(pc)
@@ -444,14 +523,21 @@ rect psubdiff [expr {$tie_x - 0.15}] [expr {$rail_vss - 0.15}] \
 rect psubdiffcont [expr {$tie_x - 0.08}] [expr {$rail_vss - 0.08}] \
     [expr {$right_edge - 0.07}] [expr {$rail_vss + 0.08}]
 
-# vdda rail over an NWell tie strip
-set pmos_left  [expr {$axis - [row_span $mirror_p] / 2.0}]
-set pmos_right [expr {$axis + [row_span $mirror_p] / 2.0}]
-rect metal1 $pmos_left [expr {$rail_vdda - $rail_half}] $dx [expr {$rail_vdda + $rail_half}]
-rect nsubdiff $pmos_left [expr {$rail_vdda - 0.15}] $pmos_right [expr {$rail_vdda + 0.15}]
-rect nsubdiffcont [expr {$pmos_left + 0.07}] [expr {$rail_vdda - 0.08}] \
-    [expr {$pmos_right - 0.07}] [expr {$rail_vdda + 0.08}]
-rect nwell [expr {$pmos_left - 0.31}] [expr {$pmos_gate - [widest $mirror_p] - 0.22 - 0.31}] \
+# vdda rails over NWell tie strips, joined by a strap right of the rows
+set pmos_left  $axis
+set pmos_right $axis
+foreach slots [list $vbp_p $vbpl_a $vbpl_b] {
+    set pmos_left  [expr {min($pmos_left, $axis - [row_span $slots] / 2.0)}]
+    set pmos_right [expr {max($pmos_right, $axis + [row_span $slots] / 2.0)}]
+}
+foreach {y right} [list $rail_mid [expr {$strap_x + $rail_half}] $rail_top $dx] {
+    rect metal1 $pmos_left [expr {$y - $rail_half}] $right [expr {$y + $rail_half}]
+    rect nsubdiff $pmos_left [expr {$y - 0.15}] $pmos_right [expr {$y + 0.15}]
+    rect nsubdiffcont [expr {$pmos_left + 0.07}] [expr {$y - 0.08}] \
+        [expr {$pmos_right - 0.07}] [expr {$y + 0.08}]
+}
+rect metal1 [expr {$strap_x - $rail_half}] $rail_mid [expr {$strap_x + $rail_half}] $rail_top
+rect nwell [expr {$pmos_left - 0.31}] [expr {$gate_vbp - [widest $vbp_p] - 0.22 - 0.31}] \
     [expr {$pmos_right + 0.31}] $top_edge
 
 # ---------------------------------------------------------------------------
@@ -464,16 +550,16 @@ proc track_port {name key} {
         [expr {$x + 0.15}] [expr {$track($key) + 0.15}]
 }
 
-port_label vdda metal1 $pmos_left [expr {$rail_vdda - $rail_half}] \
-    [expr {$pmos_left + 0.60}] [expr {$rail_vdda + $rail_half}]
+port_label vdda metal1 $pmos_left [expr {$rail_top - $rail_half}] \
+    [expr {$pmos_left + 0.60}] [expr {$rail_top + $rail_half}]
 port_label vss metal1 $block_left [expr {$rail_vss - $rail_half}] \
     [expr {$block_left + 0.60}] [expr {$rail_vss + $rail_half}]
 track_port en   en.gate
 track_port iref iref.gate
 track_port vbp  vbp.u
-track_port vbcn vbcn.u
+track_port vbcn vbcn.l
 track_port vbnf vbnf.u
-track_port vbpf vbpf.u
+track_port vbpf vbpf.l
 track_port vbcp vbcp.u
 port_label vbn metal1 {*}$vbn_patch
 
