@@ -9,6 +9,8 @@ refbuf output noise of the core
 .include $ROOT/cells/refbuf_park.spice
 .include $ROOT/cells/refbuf_core.spice
 
+.param cload = 20p
+
 * ---------------------------------------------------------------------------
 * Supply, drive and load
 * ---------------------------------------------------------------------------
@@ -20,7 +22,7 @@ Rfast  fast_s  fast_a  1k
 Cok    bias_ok 0  5f
 Cena   en_a    0  20f
 Cfast  fast_a  0  20f
-Cload  vout    0  20p
+Cload  vout    0  {cload}
 
 Xdut   vdda 0 en_a fast_a vout bias_ok refbuf_core
 
