@@ -12,7 +12,8 @@ spec = ARG1
 out  = ARG2
 run  = ARG3
 
-wake_file = spec . "/wake/tt/wake.dat"
+wake_run  = spec . "/wake/tt_wake_cycles_8"
+wake_file = wake_run . "/wake.dat"
 loop_5p   = spec . "/loop/tt_cload_5p_fast_0/loop.dat"
 loop_30p  = spec . "/loop/tt_cload_30p_fast_0/loop.dat"
 loop_30pf = spec . "/loop/tt_cload_30p_fast_1/loop.dat"
@@ -27,9 +28,9 @@ do for [path in wake_file . " " . loop_5p . " " . loop_30p . " " . loop_30pf . "
 }
 
 # EN rises at t_en in the wake deck
-t_en = real(system("awk '$1 == \"t_en\" {print $2}' " . spec . "/wake/tt/wake.par"))
+t_en = real(system("awk '$1 == \"t_en\" {print $2}' " . wake_run . "/wake.par"))
 if (t_en <= 0) {
-    print "datasheet_plots: no t_en in " . spec . "/wake/tt/wake.par"
+    print "datasheet_plots: no t_en in " . wake_run . "/wake.par"
     exit status 1
 }
 
