@@ -107,6 +107,7 @@ unit: netlist
 	tclsh tests/run_rules.tcl
 	tclsh tests/run_area.tcl
 	tclsh tests/run_flow.tcl
+	tclsh tests/run_figures.tcl
 
 signoff: netlist $(LAYOUTS)
 	@status=0; for config in $(CONFIGS); do \

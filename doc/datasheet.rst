@@ -162,18 +162,29 @@ broken at the OTA's inverting input.
 ==============
 
 VOUT's noise is part of every ECG sample that the ADC takes. The noise
-bench (benches/noise.sp) runs .noise on the core with 20 pF on VOUT and the
-fast leg off at every corner. The in-band figure covers the ECG band, 0.5
-to 150 Hz. ngspice has no periodic noise analysis and its devices are
-silent in transient, so the wideband figure, 0.5 Hz to 100 MHz, is an
-estimate from .noise of what one sample on the 20 pF node takes in whole,
-not a simulation of the sampling. The bench's log lists every device's
-contribution at 10 Hz and 100 kHz. Every rhigh segment shows both its body
-thermal and its body 1/f noise there, as every MOS shows its channel and
-flicker noise. The per-corner figures are those of section 5, and the
-plot below is the output density at tt from the same run.
+bench (benches/noise.sp) runs .noise on the core with the fast leg off at
+every corner. Its load is the parameter cload, 20 pF unless a row sets
+another. The in-band figure covers the ECG band, 0.5 to 150 Hz. ngspice has
+no periodic noise analysis and its devices are silent in transient, so the
+wideband figure, 0.5 Hz to 100 MHz, is an estimate from .noise of what one
+sample on the loaded node takes in whole, not a simulation of the sampling.
+The bench's log lists every device's contribution at 10 Hz and 100 kHz.
+Every rhigh segment shows both its body thermal and its body 1/f noise
+there, as every MOS shows its channel and flicker noise. The per-corner
+figures at 20 pF are those of section 5, and the plot below is the output
+density at tt from the same run.
 
 .. image:: plots/noise_tt.png
+
+The wideband figure is also given at both ends of the load range. The row
+noise_wide holds it at 20 pF, and the row noise_wide_load, which has no
+limit and gates nothing, prints it at 5 and 30 pF. The OTA's thermal noise
+is integrated up to the loop's bandwidth, which is set by the load, so the
+wideband figure grows as the load falls. The table below is written by
+scripts/datasheet_figures.tcl from the sign-off run named in its header,
+with refbuf_ota and refbuf_cbias extracted.
+
+.. include:: figures_noise.rst
 
 The split by device group needs the schematic's device names, because the
 extracted blocks are renumbered. The two tables below come from ``signoff
@@ -251,27 +262,53 @@ the input pair's gate charge at the end of the slew takes part of it back.
 The divider's own mismatch is about 0.33 mV of sigma at vmid, from rhigh's
 matching of 5 %·um on 3960 um² of body in each leg.
 
-The kick bench wakes the core, lets it settle for 29.5 us, and then joins a
-2 pF sampling capacitor, reset to VSS, to VOUT through a transmission gate
-for 1 us every 10 us. Its clocks come from kit buffers through 10 kOhm.
-Only the last of four sampling periods is judged. Recovery is the time
-from the switch closing until VOUT stays within 0.1 % of its final value,
-and the project holds it to at most 1.5 us at every corner. The bench also
-reads vmid 50 ns after en_a (landing) and 8 us after en_a (residue, about
-when READY rises with WAKE_CYCLES = 0), both against its settled value.
-The table below gives its figures from the run of section 5.
+The kick bench (benches/kick.sp) wakes the core, lets it settle for
+29.5 us, and then joins a 2 pF sampling capacitor to VOUT through a
+transmission gate for 1 us every 10 us. Its clocks come from kit buffers
+through 10 kOhm. Between samples an NMOS switch resets the capacitor to
+VSS. With the parameter reset_vdda set to 1, a PMOS switch driven from an
+inverter on VDDA resets it to VDDA instead, so that the kick lifts VOUT
+rather than pulling it down. Only the last of four sampling periods is
+judged, so that what the earlier kicks leave on vmid is part of each
+figure. Recovery is the time from the switch closing until VOUT stays
+within 0.1 % of its final value, and the project holds it to at most
+1.5 us at every corner with the reset to VSS.
 
-============  ========  ==========  ==========  ===========  ==========  ==========
-Corner        vmid      vmid        VOUT kick   vmid kick    VOUT at     Recovery
-              landing   residue     (mV)        (mV)         end of      (us)
-              (mV)      (mV)                                 track (mV)
-============  ========  ==========  ==========  ===========  ==========  ==========
-tt            -6.78     0.024       52.10       0.468        -0.116      0.742
-slow_cold     -3.94     0.280       44.30       0.343        -0.745      1.042
-fast_hot      -11.47    0.000       56.39       0.726        0.023       0.421
-low_current   -3.69     0.032       47.57       0.413        -0.390      0.927
-high_current  -10.97    0.016       42.38       0.485        -0.000      0.564
-============  ========  ==========  ==========  ===========  ==========  ==========
+Two more figures describe what the ADC samples, with either reset. The
+error at opening is VOUT minus its final value, signed, at the instant the
+switch opens after 1 us of track. The track time is the time from the
+switch closing after which VOUT stays within 0.1 % of its final value
+while the capacitor is still joined, which is the track phase that a
+sample within 0.1 % needs. It is read on a fifth track phase of 3 us that
+follows the judged period with no reset before it, and the bench prints
+no track time if VOUT is still outside the band when that phase ends. The
+rows kick_open_error and kick_track give these figures with the reset to
+VSS, and kick_open_error_vdda and kick_track_vdda with the reset to VDDA.
+They have no limit and gate nothing. The table below is written by
+scripts/datasheet_figures.tcl from the sign-off run named in its header,
+with refbuf_ota and refbuf_cbias extracted.
+
+.. include:: figures_kick.rst
+
+The bench also reads vmid 50 ns after en_a (landing) and 8 us after en_a
+(residue, about when READY rises with WAKE_CYCLES = 0), both against its
+settled value, and the largest excursions of VOUT while the switch is
+closed and of vmid after it closes. These figures are printed in the bench's log and held by
+no row. The table below gives them, with the recovery, from the
+fresh-clone CI run of .ci/run at commit aca4bde (reset to VSS, refbuf_ota
+and refbuf_cbias extracted), which used the corners of that commit.
+
+============  ========  ==========  ==========  ===========  ==========
+Corner        vmid      vmid        VOUT kick   vmid kick    Recovery
+              landing   residue     (mV)        (mV)         (us)
+              (mV)      (mV)
+============  ========  ==========  ==========  ===========  ==========
+tt            -6.78     0.024       52.10       0.468        0.742
+slow_cold     -3.94     0.280       44.30       0.343        1.042
+fast_hot      -11.47    0.000       56.39       0.726        0.421
+low_current   -3.69     0.032       47.57       0.413        0.927
+high_current  -10.97    0.016       42.38       0.485        0.564
+============  ========  ==========  ==========  ===========  ==========
 
 8 Loads and mismatch
 ====================

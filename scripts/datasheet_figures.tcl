@@ -6,7 +6,11 @@
 # CONFIG is the sign-off configuration whose [[spec]] rows (and those of the
 # files it includes) give each row's limit and unit. VALUES.csv is the
 # spec/values.csv that `signoff run` leaves. RUN names the run in the
-# comment at the head of OUT.rst.
+# comment at the head of each table.
+#
+# Rows with no limit are printed figures. They stay out of OUT.rst, and the
+# rows of each bench that has any go to figures_BENCH.rst beside it, with
+# the rows of the same figures that have a limit.
 
 package require csv
 
@@ -31,7 +35,7 @@ proc slurp {path} {
 # Rows and their limits
 # ---------------------------------------------------------------------------
 # Only the keys of [[spec]] tables that this table needs are read: name,
-# figure, min, max, unit, samples, statistic and stretch.
+# figure, min, max, unit, samples, statistic, stretch, corners and at.
 proc read_specs {path} {
     set specs {}
     set text [slurp $path]
@@ -50,7 +54,7 @@ proc read_specs {path} {
         }
         if {![dict size $current]} continue
         if {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            if {$key in {name figure min max unit samples statistic stretch}} {
+            if {$key in {name figure min max unit samples statistic stretch corners at}} {
                 dict set current $key [string trim $value {"}]
             }
         }
@@ -83,7 +87,8 @@ foreach line [lrange $lines 1 end] {
         dict set statistics $row [list $count $value]
         continue
     }
-    dict lappend values $row [list [lindex [split $where " ,"] 0] $value]
+    set words [split [lindex [split $where ,] 0] " "]
+    dict lappend values $row [list [lindex $words 0] $value [join [lrange $words 1 end] " "]]
 }
 
 # ---------------------------------------------------------------------------
@@ -92,8 +97,8 @@ foreach line [lrange $lines 1 end] {
 # Each cell is the worst value of the row at that corner over its settings:
 # the smallest for a lone minimum, the largest otherwise. A mismatch row
 # gives its statistic over the samples, or the range of every sample.
-proc limit_text {spec} {
-    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+proc limit_text {spec {with_unit 1}} {
+    set unit [expr {[dict exists $spec unit] && $with_unit ? " [dict get $spec unit]" : ""}]
     set parts {}
     if {[dict exists $spec min]} { lappend parts "≥ [dict get $spec min]" }
     if {[dict exists $spec max]} { lappend parts "≤ [dict get $spec max]" }
@@ -131,10 +136,16 @@ proc sigma {numbers} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
+proc has_limit {spec} {
+    expr {[dict exists $spec min] || [dict exists $spec max]}
+}
+
+set specs [read_specs $config]
 set rows [list [list Row View {*}$corners Limit]]
 set samples [list [list Row View Samples Result Limit]]
-foreach spec [read_specs $config] {
+foreach spec $specs {
     set name [dict get $spec name]
+    if {![has_limit $spec]} continue
     set pick [expr {[dict exists $spec min] && ![dict exists $spec max] ? "min" : "max"}]
 
     if {[dict exists $statistics $name]} {
@@ -165,6 +176,91 @@ foreach spec [read_specs $config] {
     lappend rows $line
 }
 
+# ---------------------------------------------------------------------------
+# Printed figures
+# ---------------------------------------------------------------------------
+# The settings that a row's at table asks for, each as signoff writes it in
+# values.csv (names in order, name=value, joined by spaces).
+proc settings_of {spec} {
+    if {![dict exists $spec at]} {
+        return [list ""]
+    }
+    set text [string trim [dict get $spec at] "{} "]
+    set pattern {(\w+)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,]+)}
+    set choices {}
+    foreach {match name value} [regexp -all -inline $pattern $text] {
+        set words [regexp -all -inline {[^\s,\[\]"]+} $value]
+        dict set choices [string tolower $name] $words
+    }
+    set settings [list ""]
+    foreach name [lsort [dict keys $choices]] {
+        set longer {}
+        foreach setting $settings {
+            foreach word [dict get $choices $name] {
+                lappend longer [string trim "$setting $name=$word"]
+            }
+        }
+        set settings $longer
+    }
+    return $settings
+}
+
+proc corners_of {spec} {
+    global corners
+    if {![dict exists $spec corners]} {
+        return $corners
+    }
+    regexp -all -inline {[^\s,\[\]"]+} [dict get $spec corners]
+}
+
+# Every corner and setting of a printed row must have a value, because
+# nothing else reports one that is lost.
+set printed [dict create]
+set missing {}
+foreach spec $specs {
+    if {[has_limit $spec] || [dict exists $spec samples]} continue
+    set name [dict get $spec name]
+    set found [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+    foreach setting [settings_of $spec] {
+        foreach corner [corners_of $spec] {
+            set hits [lsearch -all -inline -exact -index 0 [lsearch -all -inline -exact -index 2 $found $setting] $corner]
+            if {![llength $hits]} {
+                lappend missing "$name at [string trim "$corner $setting"]"
+            }
+        }
+    }
+    dict lappend printed [lindex [split [dict get $spec figure] .] 0] [dict get $spec figure]
+}
+if {[llength $missing]} {
+    puts stderr "datasheet_figures: $values_path has no value for [join $missing {, }]"
+    exit 1
+}
+
+# One table for each bench with printed rows, a line for each setting.
+set tables [dict create]
+dict for {bench figures} $printed {
+    set lines [list [list Row Setting View {*}$corners Unit Limit]]
+    foreach spec $specs {
+        if {[dict get $spec figure] ni $figures || [dict exists $spec samples]} continue
+        set name [dict get $spec name]
+        set found [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+        set pick [expr {[dict exists $spec min] && ![dict exists $spec max] ? "min" : "max"}]
+        foreach setting [settings_of $spec] {
+            set line [list $name [expr {$setting eq "" ? "default" : $setting}] [view_of $spec]]
+            foreach corner $corners {
+                set numbers [lmap entry $found {
+                    expr {[lindex $entry 0] eq $corner && [lindex $entry 2] eq $setting ? [lindex $entry 1] : [continue]}
+                }]
+                lappend line [expr {[llength $numbers] ? [format %.4g [tcl::mathfunc::$pick {*}$numbers]] : "--"}]
+            }
+            lappend line [expr {[dict exists $spec unit] ? [dict get $spec unit] : "--"}]
+            lappend line [expr {[has_limit $spec] ? [limit_text $spec 0] : "none"}]
+            lappend lines $line
+        }
+    }
+    dict set tables $bench $lines
+}
+
 proc simple_table {rows} {
     set widths {}
     foreach index [lsearch -all [lindex $rows 0] *] {
@@ -181,8 +277,13 @@ proc simple_table {rows} {
     return "$text$rule\n"
 }
 
-set text ".. Written by scripts/datasheet_figures.tcl from the spec/values.csv of\n"
-append text ".. $run_name. Do not edit by hand.\n\n"
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+set head ".. Written by scripts/datasheet_figures.tcl from the spec/values.csv of\n"
+append head ".. $run_name. Do not edit by hand.\n\n"
+
+set text $head
 append text [simple_table $rows]
 if {[llength $samples] > 1} {
     append text "\n.. Mismatch rows, 30 fixed-seed samples at tt\n\n"
@@ -192,3 +293,11 @@ set channel [open $out_path w]
 puts -nonewline $channel $text
 close $channel
 puts "datasheet_figures: [expr {[llength $rows] - 1}] rows and [expr {[llength $samples] - 1}] mismatch rows in $out_path"
+
+dict for {bench lines} $tables {
+    set path [file join [file dirname $out_path] figures_$bench.rst]
+    set channel [open $path w]
+    puts -nonewline $channel "$head[simple_table $lines]"
+    close $channel
+    puts "datasheet_figures: [expr {[llength $lines] - 1}] lines of bench $bench in $path"
+}

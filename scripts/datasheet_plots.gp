@@ -18,9 +18,11 @@ loop_5p   = spec . "/loop/tt_cload_5p_fast_0/loop.dat"
 loop_30p  = spec . "/loop/tt_cload_30p_fast_0/loop.dat"
 loop_30pf = spec . "/loop/tt_cload_30p_fast_1/loop.dat"
 noise_tt  = spec . "/noise/tt/noise.dat"
+noise_5p  = spec . "/noise/tt_cload_5p/noise.dat"
+noise_30p = spec . "/noise/tt_cload_30p/noise.dat"
 
 # Every input must be there, so a plot never shows a stale or empty run
-do for [path in wake_file . " " . loop_5p . " " . loop_30p . " " . loop_30pf . " " . noise_tt] {
+do for [path in wake_file . " " . loop_5p . " " . loop_30p . " " . loop_30pf . " " . noise_tt . " " . noise_5p . " " . noise_30p] {
     if (system("test -s " . path . " && echo yes") ne "yes") {
         print "datasheet_plots: missing " . path
         exit status 1
@@ -91,11 +93,11 @@ plot loop_5p   using 1:3 every ::1 with lines lw 2 title "5 pF", \
 unset multiplot
 
 # ---------------------------------------------------------------------------
-# Output noise density at tt, 20 pF
+# Output noise density at tt, 5, 20 and 30 pF
 # ---------------------------------------------------------------------------
 set output out . "/noise_tt.png"
 set size 1,1
-set title "Output noise density at VOUT, tt, 20 pF, fast leg off\n" . note
+set title "Output noise density at VOUT, tt, fast leg off\n" . note
 set logscale xy
 set format x "1e%T"
 set format y "1e%T"
@@ -105,4 +107,6 @@ set xlabel "frequency (Hz)"
 set ylabel "density (V/rtHz)"
 set arrow from 150, graph 0 to 150, graph 1 nohead dt 2
 set label "ECG band edge, 150 Hz" at 170, graph 0.92
-plot noise_tt using 1:2 every ::1 with lines lw 2 notitle
+plot noise_5p  using 1:2 every ::1 with lines lw 2 title "5 pF", \
+     noise_tt  using 1:2 every ::1 with lines lw 2 title "20 pF", \
+     noise_30p using 1:2 every ::1 with lines lw 2 title "30 pF"

@@ -115,11 +115,11 @@ buffer results at crossings.
 | `make`           | synthesises the sequencer into build/syn/refbuf_seq.spice, draws the OTA and the cascode bias generator, and runs one wake-up of the macro at the typical corner (WAKE_CYCLES = 8, 20 pF) |
 | `make layout`    | runs the Magic Tcl scripts in layout/ and writes build/layout/refbuf_ota.gds and refbuf_cbias.gds |
 | `make rules`     | measures LU.b and the wide-metal spacing on each drawn block with scripts/layout_rules.tcl |
-| `make test`      | runs the unit tests (waveform and model measurements, core wake READY, mismatch table, edge check, rule measurement, area estimate, flow report reading, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/, which includes the model, seq and flow benches |
+| `make test`      | runs the unit tests (waveform and model measurements, core wake READY, mismatch table, datasheet tables, edge check, rule measurement, area estimate, flow report reading, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/, which includes the model, seq and flow benches |
 | `make crossings` | runs every short bench at the 40 crossings and the wake bench at eight of them, outside CI, and writes the tables in doc/ |
 | `make mismatch`  | runs the offset bench over 300 mismatch samples at tt and low_current, outside CI, and writes doc/mismatch.rst with scripts/mismatch_table.tcl (`SAMPLES=10` for a short trial, `JOBS` parallel runs, 3 by default) |
 | `make model-params` | runs the model bench at tt, slow_cold and fast_hot, outside CI, and writes the parameter sets in model/params that the seq bench uses |
-| `make figures`   | writes the datasheet's per-corner table, area table, wake-up and loop plots and layout plots from the last `signoff run` |
+| `make figures`   | writes the datasheet's per-corner table, kick and noise tables, area table, wake-up, loop and noise plots and layout plots from the last `signoff run` |
 
 The project needs ngspice, Yosys with read_slang, Icarus Verilog, Magic,
 OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh with tcllib, a
