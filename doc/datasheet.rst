@@ -524,8 +524,8 @@ Fault                 Slip                              Caught by
 ====================  ================================  ===========================================
 startup_injector      start-up injector on the mirror   startup_parked: 29.8 us against 10 us
                       gate instead of n1
-divider_slip          one lower divider segment drawn   function_tt: 18.74 mV against 4 mV
-                      at 260 um instead of 206 um
+divider_slip          one lower divider segment drawn   function_tt: 18.74 mV against 4 mV, now
+                      at 260 um instead of 206 um       aimed at error_mismatch (see below)
 ota_mirror_drain      an XMM1 finger placed in a slot   LVS of the OTA's own configuration
                       of XMM2 in the OTA layout
 seq_ready_early       READY decoded one count early     seq_bench: 30 failures against 0
@@ -536,6 +536,23 @@ seq_bias_window       bias_ok window of 4 cycles        seq_bench: 66 failures a
 The divider slip also moves the model. On a copy with the patch applied the
 model bench at tt measured ERROR_MV of 18.74 mV against -0.28 mV,
 so the model's settled value moves with the circuit.
+
+The faults check reruns the named row at each of its corners, and
+function_tt is a whole-macro wake-up, so the divider slip is now aimed at
+error_mismatch, which judges the same error in 30 short offset runs at
+low_current. The shift of about 17 mV takes every sample that lies within
+±6 mV without the slip outside that window. error_sigma cannot catch the
+slip, because the shift is the same in every sample. On copies of the tree with the cells
+of commit ee407dc, OTA and cascode bias extracted, ``signoff sim
+signoff/refbuf.toml offset --corner low_current --samples 4`` gave the
+figures below.
+
+==========  ===================  ===========
+Tree        error_mv (mV)        error_sigma
+==========  ===================  ===========
+clean       -0.421 to 0.694      0.497 mV
+patched     16.663 to 17.776     0.495 mV
+==========  ===================  ===========
 
 12 Layout
 =========
