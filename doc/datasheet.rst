@@ -313,12 +313,13 @@ high_current  -10.97    0.016       42.38       0.485        0.564
 8 Loads and mismatch
 ====================
 
-The rows at 5 and 30 pF and the wake-up rows over mismatch run on the
-analog core alone (benches/wake_core.sp), because a whole-macro wake run
-takes several CPU minutes and a core run 40 to 65 s. That deck drives en_a
-and fast_a through kit buffers on VDDD at the CLK edges that the RTL gives
-for the same EN, and places READY at the edge on which the RTL, replaying
-the measured bias_ok, raises it, 0.235 ns later as in the macro. The table
+The rows at 5 and 30 pF, ready_after_settle_30p among them, and the
+wake-up rows over mismatch run on the analog core alone
+(benches/wake_core.sp), because a whole-macro wake run takes several CPU
+minutes and a core run 40 to 65 s. That deck drives en_a and fast_a
+through kit buffers on VDDD at the CLK edges that the RTL gives for the
+same EN, and places READY at the edge on which the RTL, replaying the
+measured bias_ok, raises it, 0.235 ns later as in the macro. The table
 below compares both decks at tt with 20 pF, from ``signoff sim
 signoff/refbuf.toml wake --corner tt --at wake_cycles=0,15`` at commit
 cd13a4e and ``signoff sim signoff/refbuf.toml wake_core --corner tt
@@ -339,6 +340,13 @@ ready_us         15           18.9844      18.9843   −0.1 ns
 ready_margin_us  15           1.89559      1.89577   +0.18 ns
 overshoot_pct    15           5.07379      5.07508   +0.0013
 ===============  ===========  ===========  ========  ==========
+
+The two decks were compared once more at the condition of
+ready_after_settle_30p (low_current, 30 pF, WAKE_CYCLES = 0, VDDA at
+1.32 V) with ``signoff sim`` of the wake and wake_core benches on the cells
+of commit ee407dc, OTA and cascode bias extracted. VOUT settled at
+7.5802 us in the macro and 7.5801 us on the core, READY rose at 9.9841 and
+9.9842 us, and both gave a margin of 2.404 us.
 
 The rows overshoot_load, settle_load and ready_margin_load hold the wake-up
 at 5 and 30 pF with WAKE_CYCLES 0 and 15 at every corner, and
