@@ -440,16 +440,16 @@ TAU_PD_NS          59.39       88.93       48.42
 
 The next table gives the wake-up figures of the same run at tt.
 
-==========================================  =====  ===========
-Figure                                      Model  Transistors
-==========================================  =====  ===========
-en_a to VOUT within 0.1 % (us)              2.794  3.050
+==========================================  ======  ===========
+Figure                                      Model   Transistors
+==========================================  ======  ===========
+en_a to VOUT within 0.1 % (us)              2.794   3.050
 Time error (%), limit 10                    8.41
-en_a to VOUT within 0.1 % for good (us)     2.794  3.784
-Settled VOUT minus 0.5·VDDA (mV)            -0.149 -0.149
-Slew, 20 to 60 % of VOUT (V/us)             0.419  0.419
-Enabled VDDA current (uA)                   27.31  27.31
-==========================================  =====  ===========
+en_a to VOUT within 0.1 % for good (us)     2.794   3.784
+Settled VOUT minus 0.5·VDDA (mV)            -0.149  -0.149
+Slew, 20 to 60 % of VOUT (V/us)             0.419   0.419
+Enabled VDDA current (uA)                   27.31   27.31
+==========================================  ======  ===========
 
 The time error was 7.09 % at slow_cold (4.315 us against 4.645 us) and
 6.95 % at fast_hot (1.471 us against 1.581 us). The settled value, slew and
