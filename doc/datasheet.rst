@@ -279,9 +279,10 @@ error at opening is VOUT minus its final value, signed, at the instant the
 switch opens after 1 us of track. The track time is the time from the
 switch closing after which VOUT stays within 0.1 % of its final value
 while the capacitor is still joined, which is the track phase that a
-sample within 0.1 % needs. It is read on a fifth track phase of 3 us that
-follows the judged period with no reset before it, and the bench prints
-no track time if VOUT is still outside the band when that phase ends. The
+sample within 0.1 % needs. It is read on a fifth track phase of 3 us,
+10 us after the judged one and after a reset like every other, and the
+bench prints no track time if VOUT is still outside the band when that
+phase ends. The
 rows kick_open_error and kick_track give these figures with the reset to
 VSS, and kick_open_error_vdda and kick_track_vdda with the reset to VDDA.
 They have no limit and gate nothing. The table below is written by
@@ -293,10 +294,11 @@ with refbuf_ota and refbuf_cbias extracted.
 The bench also reads vmid 50 ns after en_a (landing) and 8 us after en_a
 (residue, about when READY rises with WAKE_CYCLES = 0), both against its
 settled value, and the largest excursions of VOUT while the switch is
-closed and of vmid after it closes. These figures are printed in the bench's log and held by
-no row. The table below gives them, with the recovery, from the
-fresh-clone CI run of .ci/run at commit aca4bde (reset to VSS, refbuf_ota
-and refbuf_cbias extracted), which used the corners of that commit.
+closed and of vmid after it closes. These figures are printed in the
+bench's log and held by no row. The table below gives them, with the
+recovery, from the fresh-clone CI run of .ci/run at commit aca4bde (reset
+to VSS, refbuf_ota and refbuf_cbias extracted), which used the corners of
+that commit.
 
 ============  ========  ==========  ==========  ===========  ==========
 Corner        vmid      vmid        VOUT kick   vmid kick    Recovery
