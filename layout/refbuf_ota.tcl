@@ -29,73 +29,96 @@ source [file join [file dirname [info script]] draw.tcl]
 # ---------------------------------------------------------------------------
 # Fingers
 # ---------------------------------------------------------------------------
-# slot  model  w     l      drain  gate   source
+# slot  model    w     l      drain  gate   source
 array set role {
-    t    {nmos  2.00  1.00   tail   vbn    vss}
-    tf   {nmos  1.00  1.00   tail   gtf    vss}
-    dt   {nmos  2.00  1.00   vss    vss    vss}
-    a    {nmos  8.00  1.00   fold1  vp     tail}
-    b    {nmos  8.00  1.00   fold2  vn     tail}
-    da   {nmos  8.00  1.00   vss    vss    vss}
-    nb   {nmos  4.00  2.00   vout   vbcn   src2}
-    dn   {nmos  4.00  2.00   vss    vss    vss}
-    ma   {nmos  2.50  10.00  mir    mir    vss}
-    mb   {nmos  2.50  10.00  src2   mir    vss}
-    dm   {nmos  2.50  10.00  vss    vss    vss}
-    cl1  {nmos  3.00  0.30   en     vbp    fold1}
-    cl2  {nmos  3.00  0.30   en     vbp    fold2}
-    kt   {nmos  0.15  0.13   tail   enb    vss}
-    kf1  {nmos  0.15  0.13   fold1  enb    vss}
-    kf2  {nmos  0.15  0.13   fold2  enb    vss}
-    km   {nmos  0.30  0.13   mir    enb    vss}
-    ks2  {nmos  0.15  0.13   src2   enb    vss}
-    sn1  {nmos  0.50  0.13   vbnf   fast   gtf}
-    sn2  {nmos  0.50  0.13   gtf    fastb  vss}
-    f1   {pmos  1.00  4.50   fold1  vbp    vdda}
-    f2   {pmos  1.00  4.50   fold2  vbp    vdda}
-    df   {pmos  1.00  4.50   vdda   vdda   vdda}
-    ff1  {pmos  0.50  1.00   fold1  gpf    vdda}
-    ff2  {pmos  0.50  1.00   fold2  gpf    vdda}
-    dff  {pmos  0.50  1.00   vdda   vdda   vdda}
-    ca   {pmos  4.00  2.00   mir    vbcp   fold1}
-    cb   {pmos  4.00  2.00   vout   vbcp   fold2}
-    dc   {pmos  4.00  2.00   vdda   vdda   vdda}
-    sp1  {pmos  0.50  0.13   vbpf   fastb  gpf}
-    sp2  {pmos  0.50  0.13   gpf    fast   vdda}
+    t    {lv_nmos  2.00  1.00   tail   vbn    vss}
+    tf   {lv_nmos  1.00  1.00   tail   gtf    vss}
+    dt   {lv_nmos  2.00  1.00   vss    vss    vss}
+    a    {lv_nmos  8.00  2.00   fold1  vp     tail}
+    b    {lv_nmos  8.00  2.00   fold2  vn     tail}
+    da   {lv_nmos  8.00  2.00   vss    vss    vss}
+    nb   {hv_nmos  6.00  1.00   vout   vbcn   src2}
+    dn   {hv_nmos  6.00  1.00   vss    vss    vss}
+    srp  {hv_nmos  1.00  0.50   srp    fast   vss}
+    ma   {lv_nmos  2.50  5.00   mir    mir    vss}
+    mb   {lv_nmos  2.50  5.00   src2   mir    vss}
+    dm   {lv_nmos  2.50  5.00   vss    vss    vss}
+    mrp  {lv_nmos  0.50  2.00   vbcp   vbnf   srp}
+    cl1  {lv_nmos  3.00  0.30   en     gcl    fold1}
+    cl2  {lv_nmos  3.00  0.30   en     gcl    fold2}
+    sc2  {lv_nmos  0.15  0.13   gcl    enb    vss}
+    kt   {lv_nmos  0.15  0.13   tail   enb    vss}
+    kf1  {lv_nmos  0.15  0.13   fold1  enb    vss}
+    kf2  {lv_nmos  0.15  0.13   fold2  enb    vss}
+    km   {lv_nmos  0.30  0.13   mir    enb    vss}
+    ks2  {lv_nmos  0.15  0.13   src2   enb    vss}
+    sn1  {lv_nmos  0.50  0.13   vbnf   fast   gtf}
+    sn2  {lv_nmos  0.50  0.13   gtf    fastb  vss}
+    f1   {lv_pmos  1.50  4.50   fold1  vbp    vdda}
+    f2   {lv_pmos  1.50  4.50   fold2  vbp    vdda}
+    df   {lv_pmos  1.50  4.50   vdda   vdda   vdda}
+    ff1  {lv_pmos  0.50  1.00   fold1  gpf    vdda}
+    ff2  {lv_pmos  0.50  1.00   fold2  gpf    vdda}
+    dff  {lv_pmos  0.50  1.00   vdda   vdda   vdda}
+    ca   {lv_pmos  4.00  2.00   mir    vbcp   fold1}
+    cb   {lv_pmos  4.00  2.00   vout   vbcp   fold2}
+    dc   {lv_pmos  4.00  2.00   vdda   vdda   vdda}
+    sc1  {lv_pmos  0.50  1.00   gcl    enb    vbp}
+    kr   {lv_pmos  0.15  0.50   srp    en     vdda}
+    sp1  {lv_pmos  0.50  0.13   vbpf   fastb  gpf}
+    sp2  {lv_pmos  0.50  0.13   gpf    fast   vdda}
 }
 
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
 # Rows from the bottom. Each matched group is in common centroid with a
-# dummy at each end: the pair interdigitated (ABAB BABA), the tail, the
-# cascodes and the fast-leg sources mirror-symmetric (ABBA). A group that
-# spans rows has the same count in each of them. Each mirror half and each
-# folding source has an odd count in its row, so the row has a centre dummy
-# and puts one half on slots whose distances from it sum to zero, the mirror
-# on -3, 1 and 2 and the folding sources on -9, -7, -5, -4, 1, 3, 5, 7, 9.
-# The off-switches sn2 and sp2 sit at the right ends of their rows, where a
-# new size moves nothing else.
-set half_tail {t t t tf t t t t tf t t t t tf t t t}
-set tail      [concat dt $half_tail [lreverse $half_tail] dt]
-set pair      [concat da [lrepeat 12 a b] [lrepeat 12 b a] da]
-set sources   {df f1 f2 f1 f2 f1 f1 f2 f2 f2 df f1 f2 f1 f2 f1 f2 f1 f2 f1 df}
-set fast      [concat dff [lrepeat 7 ff1 ff2 ff2 ff1] dff]
-set cascode_p [concat sp1 dc [lrepeat 4 ca cb cb ca] dc sp2]
+# dummy at each end. The pair, the PMOS cascodes and the fast-leg sources
+# are interdigitated in pairs of fingers (ABBA) and the tail is
+# mirror-symmetric. The mirror takes two rows, the upper one with the
+# halves swapped, so that their centroids meet between the rows. The
+# folding sources are in common centroid by rows (ABBA), one half to a
+# row, so that each folding node has a track in two source rows, not four.
+# The thick-oxide devices take rows of their own, because the kit keeps
+# thick gate oxide 0.27 um off thin-oxide active (TGO.b).
+set half_tail  {t t t tf t t t t tf t t t t tf t t t}
+set tail       [concat dt $half_tail [lreverse $half_tail] dt]
+set pair       [concat da [lrepeat 6 a b b a] da]
+set cascode_n  [concat dn [lrepeat 32 nb] dn]
+set sources1   [concat df [lrepeat 17 f1] df]
+set sources2   [concat df [lrepeat 17 f2] df]
+set fast       [concat sc1 dff [lrepeat 7 ff1 ff2 ff2 ff1] dff kr]
+set cascode_p  [concat sp1 dc [lrepeat 6 ca cb cb ca] dc sp2]
 
-# row  kind  slots
+# row  kind  slots, kind h for thick-oxide NMOS
 set rows [list \
-    cascode_n  n  {kf1 cl1 dn nb nb nb nb nb nb nb nb dn cl2 kf2} \
-    mirror     n  {sn1 kt dm ma mb mb dm ma ma mb dm km ks2 sn2} \
-    tail1      n  $tail \
-    tail2      n  $tail \
-    pair       n  $pair \
-    cascode_p  p  $cascode_p \
-    fast       p  $fast \
-    sources1   p  $sources \
-    sources2   p  $sources \
-    sources3   p  $sources \
+    cascode_n1  h  $cascode_n \
+    cascode_n2  h  [concat $cascode_n srp] \
+    mirror1     n  {sn1 dm ma mb mb ma ma mb mb ma ma mb dm kt km ks2 sn2} \
+    mirror2     n  {sc2 dm mb ma ma mb mb ma ma mb mb ma dm mrp} \
+    tail1       n  $tail \
+    tail2       n  $tail \
+    pair1       n  [concat cl1 $pair cl2] \
+    pair2       n  [concat kf1 $pair kf2] \
+    cascode_p   p  $cascode_p \
+    fast        p  $fast \
+    sources1    p  $sources1 \
+    sources2    p  $sources2 \
+    sources3    p  $sources2 \
+    sources4    p  $sources1 \
 ]
+
+# Every other finger in a row is mirrored, so that neighbours face each
+# other with the same terminal. Each ABBA group starts on an upright
+# finger, so that A and B meet at their sources, and the two halves of
+# every group have the same share of mirrored fingers. The PMOS cascode
+# row stays upright, because mirrored fingers there would put fold1
+# against fold2 or mir against vout.
+set upright_rows {cascode_p}
+
+# The folding nodes and the mirror gate set the non-dominant poles, so
+# their tracks keep a free slot on either side.
+set quiet_nets {fold1 fold2 mir}
 
 set pitch_track 0.60
 set gap_device  0.24
@@ -116,7 +139,15 @@ proc is_dummy {slot} {
 }
 
 proc supply {kind} {
-    return [expr {$kind eq "n" ? "vss" : "vdda"}]
+    return [expr {$kind eq "p" ? "vdda" : "vss"}]
+}
+
+# Tie diffusion and contact of each row kind. A thick-oxide row takes a
+# thick-oxide strip, which the oxide around its fingers then covers.
+array set tie_layers {
+    n  {psubdiff    psubdiffcont}
+    h  {hvpsubdiff  hvpsubdiffcont}
+    p  {nsubdiff    nsubdiffcont}
 }
 
 proc add_unique {list_name item} {
@@ -175,6 +206,26 @@ foreach {row kind slots} $rows {
     set row_direct($row) [expr {[llength $long] > 0}]
 }
 
+# Track slots of a list of nets from slot k, and the first slot after them.
+# free tells whether the slot under k is empty.
+proc stack {nets k free} {
+    global quiet_nets
+    set slots {}
+    foreach net $nets {
+        set quiet [expr {$net in $quiet_nets}]
+        if {$quiet && !$free} {
+            incr k
+        }
+        lappend slots $k
+        incr k
+        set free $quiet
+        if {$quiet} {
+            incr k
+        }
+    }
+    return [list $slots $k]
+}
+
 # Vertical budget, row by row from the bottom. The tie strip of a row lies
 # just under its fingers. The project's LU.b measurement pins the farthest
 # point of every N+ area, and it cannot do so on a line equally far from two
@@ -183,33 +234,31 @@ set y 0.30
 set lu_floor 0.0
 foreach {row kind slots} $rows {
     set row_kind($row) $kind
-    set count [llength $row_channel($row)]
+    lassign [stack $row_channel($row) 0 0] channel_slots count
     set tie [expr {$y + ($count - 1) * $pitch_track + 0.60}]
-    if {$kind eq "n" && $tie < $lu_floor} {
+    if {$kind ne "p" && $tie < $lu_floor} {
         set y [expr {$y + $lu_floor - $tie}]
         set tie $lu_floor
     }
-    set k 0
-    foreach net $row_channel($row) {
+    foreach net $row_channel($row) k $channel_slots {
         set track($row,$net) [expr {$y + $k * $pitch_track}]
-        incr k
     }
     set tie_y($row) $tie
     set widest 0.0
     foreach slot $slots {
         set widest [expr {max($widest, [lindex $role($slot) 1])}]
     }
-    set bottom [expr {$tie + 0.50}]
+    # P+ keeps 0.40 um off a thick-oxide gate (pSD.j1)
+    set bottom [expr {$tie + ($kind eq "h" ? 0.60 : 0.50)}]
     set gate_y($row) [expr {$bottom + $widest + 0.22}]
-    if {$kind eq "n"} {
+    if {$kind ne "p"} {
         set lu_floor [expr {2 * ($bottom + $widest) - $tie + 0.30}]
     }
-    set k [expr {$row_direct($row) ? 0 : 1}]
-    foreach net $row_gates($row) {
+    lassign [stack $row_gates($row) [expr {$row_direct($row) ? 0 : 1}] 1] gate_slots count
+    foreach net $row_gates($row) k $gate_slots {
         set track($row,$net,gate) [expr {$gate_y($row) + $k * $pitch_track}]
-        incr k
     }
-    set y [expr {$gate_y($row) + $k * $pitch_track}]
+    set y [expr {$gate_y($row) + $count * $pitch_track}]
 }
 set top_edge [expr {$y - $pitch_track + 0.60}]
 
@@ -220,12 +269,17 @@ set top_edge [expr {$y - $pitch_track + 0.60}]
 # every terminal is reached by stubs drawn here.
 set mos_options {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 
-proc place_mos {name slot x gate_y} {
+proc place_mos {name slot x gate_y mirrored} {
     global role mos_options device
     lassign $role($slot) model w l
     box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$model $name w $w l $l {*}$mos_options
+    magic::gencell sg13g2::sg13_$model $name w $w l $l {*}$mos_options
     load refbuf_ota
+    if {$mirrored} {
+        select cell $name
+        sideways
+        select clear
+    }
     lassign [label_at $name/G] gx gy
     move_cell $name [expr {$x - $gx}] [expr {$gate_y - $gy}]
     foreach terminal {D G S} {
@@ -240,7 +294,8 @@ foreach {row kind slots} $rows {
     foreach slot $slots {
         set x [expr {$x + [half_extent $slot]}]
         set name x${row}_$index
-        place_mos $name $slot $x $gate_y($row)
+        set mirrored [expr {$row ni $upright_rows && $index % 2}]
+        place_mos $name $slot $x $gate_y($row) $mirrored
         lappend fingers $row $name $slot
         set x [expr {$x + [half_extent $slot] + $gap_device}]
         incr index
@@ -261,9 +316,9 @@ proc reach_add {key x} {
 }
 
 proc tie_contact {row x} {
-    global tie_y row_kind contacts
+    global tie_y row_kind contacts tie_layers
     lappend contacts($row) $x
-    set contact [expr {$row_kind($row) eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
+    set contact [lindex $tie_layers($row_kind($row)) 1]
     set y $tie_y($row)
     rect $contact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
@@ -395,10 +450,10 @@ foreach key [array names reach] {
 # under every supply stub. The column also takes the supply tracks.
 foreach {row kind slots} $rows {
     set y $tie_y($row)
-    set diffusion [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
+    set diffusion [lindex $tie_layers($kind) 0]
     rect $diffusion [expr {$column_x - 0.15}] [expr {$y - 0.15}] $row_right($row) [expr {$y + 0.15}]
     tie_contact $row $column_x
-    lappend column_ys($kind) $y
+    lappend column_ys([supply $kind]) $y
 }
 # More contacts fill the gaps between stubs, because the kit allows at most
 # 6 um of tie beyond a contact (LU.d). Each sits on a metal1 patch of the
@@ -424,19 +479,15 @@ foreach {row kind slots} $rows {
     }
 }
 
-foreach key $net_tracks(vss) {
-    lappend column_ys(n) $track($key)
-}
-foreach key $net_tracks(vdda) {
-    lappend column_ys(p) $track($key)
-}
-
-foreach kind {n p} {
-    set ys [lsort -real $column_ys($kind)]
-    set column_low($kind) [expr {[lindex $ys 0] - 0.15}]
-    set column_high($kind) [expr {[lindex $ys end] + 0.15}]
-    rect metal1 [expr {$column_x - 0.15}] $column_low($kind) \
-        [expr {$column_x + 0.15}] $column_high($kind)
+foreach net {vss vdda} {
+    foreach key $net_tracks($net) {
+        lappend column_ys($net) $track($key)
+    }
+    set ys [lsort -real $column_ys($net)]
+    set column_low($net) [expr {[lindex $ys 0] - 0.15}]
+    set column_high($net) [expr {[lindex $ys end] + 0.15}]
+    rect metal1 [expr {$column_x - 0.15}] $column_low($net) \
+        [expr {$column_x + 0.15}] $column_high($net)
 }
 
 set well_right $column_x
@@ -453,10 +504,10 @@ rect nwell [expr {$column_x - 0.15 - 0.31}] [expr {$well_low - 0.15 - 0.31}] \
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-port_label vss metal1 [expr {$column_x - 0.15}] $column_low(n) \
-    [expr {$column_x + 0.15}] [expr {$column_low(n) + 0.60}]
-port_label vdda metal1 [expr {$column_x - 0.15}] [expr {$column_high(p) - 0.60}] \
-    [expr {$column_x + 0.15}] $column_high(p)
+port_label vss metal1 [expr {$column_x - 0.15}] $column_low(vss) \
+    [expr {$column_x + 0.15}] [expr {$column_low(vss) + 0.60}]
+port_label vdda metal1 [expr {$column_x - 0.15}] [expr {$column_high(vdda) - 0.60}] \
+    [expr {$column_x + 0.15}] $column_high(vdda)
 
 foreach net {en enb vp vn vout vbn vbcn vbp vbcp vbnf vbpf fast fastb} {
     if {![info exists net_tracks($net)]} {
