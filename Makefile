@@ -111,9 +111,21 @@ unit: netlist
 	tclsh tests/run_flow.tcl
 	tclsh tests/run_figures.tcl
 
+# The drawn blocks and the margin deck are short, so they run beside the
+# macro's configuration, each into a log of its own that is printed after.
+SIDE_CONFIGS := $(filter-out signoff/refbuf.toml,$(CONFIGS))
+
 signoff: netlist $(LAYOUTS)
-	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run signoff/refbuf.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	    cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # ---------------------------------------------------------------------------

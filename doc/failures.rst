@@ -506,3 +506,87 @@ runs of the noise, margin and loop benches.
        wide, so the filter's time constant is under 2 us at every corner,
        and the upper half is trimmed again for the larger body capacitance
        of the legs.
+
+8 Gain and headroom at the real ends of the bias current
+========================================================
+
+The corners of the locked limits moved to the real ends of the bias
+current, 4.9 uA of tail at ff, 0 °C, 1.08 V, wcs and 16.5 uA at sf, 85 °C,
+1.08 V, bcs. The rework of the folded stage and the cascode bias lines for
+those corners met the failures below, in schematic runs of the margin, loop,
+noise and power-down benches and of a margin deck at the 40 crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OTA gain 51.9 dB at the new high_current, 52.3 dB with the fast leg
+       on, against 60 dB (loop bench)
+     - The NMOS output cascode sat 20 mV into triode and the PMOS cascode
+       2 mV over its VDSAT, because the 7.5 um by 10 um mirror needed a VDSAT
+       of 0.30 V at 16.5 uA of tail and the I*R replicas followed the
+       reference's VGS, which falls at 85 °C while VDSAT rises.
+     - Wider mirror (25 um by 5 um) and folding sources, and cascode lines
+       from replicas that follow VDSAT (entries below).
+   * - Gain stuck near 62 dB at high_current with every device 50 mV or more
+       into saturation
+     - A thin-oxide NMOS reaches a gm/gds of only 25 to 47 from 1 um to
+       8 um of length (measured on a lone device at 4 uA), so the NMOS
+       cascode and the mirror under it gave 14 to 24 MOhm.
+     - Thick-oxide NMOS cascode (sg13_hv_nmos, 384 um by 1 um), whose gm/gds
+       is 100 to 150. The gain is then 64.1 dB at high_current with the
+       fast leg on and 68.5 dB with it off.
+   * - vbcn replica on a triode device with its gate on vbcn put the mirror
+       drain at 230 mV at low_current and 462 mV at high_current
+     - The triode device's resistance rises as mobility falls at 85 °C, so
+       its drop grew faster than the mirror's VDSAT.
+     - A diode replica of the cascode at 25 times its current density on
+       50 um of rhigh. The mirror drain then follows VDSAT from 190 mV to
+       310 mV.
+   * - The vbcn source 50 mV into triode at high_current once the cascode
+       was thick oxide
+     - vbcn is the thick cascode's VGS (0.64 V at sf and 85 °C) plus the
+       mirror drain, within 0.1 V of vdda at 1.08 V, and the source on vbp
+       needs 0.25 V.
+     - The vbcn source runs on a line of its own at low overdrive (vbpl,
+       VDSAT 140 mV), and the cascode is 384 um wide for a lower VGS.
+   * - Folding sources 44 mV over VDSAT at low_current and the mirror 45 mV
+       with the fast leg on, 48 mV at fs, 85 °C, 1.08 V, wcs (margin deck at
+       the crossings)
+     - The fast leg nearly doubles the cascode currents, which raises their
+       VGS and takes 20 to 30 mV from the devices under them.
+     - A sixth of the vbcp diode's current joins it while the leg is on,
+       through a thick-oxide switch, and the mirror's W/L went from 3 to 5.
+       The smallest margin over the crossings is then 54.6 mV.
+   * - Branch share 39.3 % at fs, 85 °C, 1.08 V, bcs (margin deck at the
+       crossings)
+     - The folding sources of 32 units left too little over the tail half
+       at that crossing.
+     - 34 units, 42.7 % at the same crossing.
+   * - Phase margin 62.6 degrees at fast_hot, 5 pF, fast leg on, with a
+       7 um mirror, and 58.7 degrees with 3 um PMOS cascodes (loop bench)
+     - The mirror pole and the folding-node pole, each loaded by a larger
+       gate area.
+     - 5 um mirror (67.8 degrees) and 2 um PMOS cascodes. 2.5 um cascodes
+       gave 0.8 dB more gain for 4 degrees less.
+   * - Power-down 123 nA at fast_hot with the fourth sink, and 76 nA with
+       the sink switches 2 um long (pd bench)
+     - A thin-oxide NMOS leaks about 10 nA per um of width at ff and 85 °C
+       from 0.5 um of length up, and less at 0.13 um, so a longer switch
+       barely helped.
+     - Thick-oxide switches, 8 um by 0.5 um, which leak picoamperes.
+   * - Branch share 32 to 38 % with the thick switches above the sinks
+     - The switch's source sat at the sink's drain, about 0.5 V up, so the
+       thick device with its body effect ran near threshold and held the
+       sink's drain low, which cut the sink's current by 18 %.
+     - Each switch sits under its sink with its source on vss. The
+       power-down current is then 41 nA at fast_hot.
+   * - Core wake deck: "fast_a falls at 19.5042 us with the clock steady"
+       at high_current, WAKE_CYCLES = 15
+     - At sf, 85 °C and 1.08 V the clock buffer into 20 fF is 0.4 ns slower
+       than the fast_a buffer, so the 0.40 ns offset of the fast_a source
+       put its fall ahead of the CLK pin.
+     - The en_a and fast_a sources start 1.5 ns after the CLK source.
