@@ -77,9 +77,10 @@ XSC2  gcl   enb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 * device gives 100 to 150 at 1 um. 64 units of 6 um, because its threshold
 * plus the mirror's drain must leave room for the vbcn source at 1.08 V.
 XMN2  vout  vbcn src2  vss  sg13_hv_nmos w=384u l=1u ng=64
-* The diode side has no cascode, because the mirror's own drain then sits
-* at VGS, far above the output side, and the error from the unequal drains
-* stays small at the gain of the cascode. W/L of 5 keeps VDSAT with the
+* The diode side has no cascode, because at high_current a cascode there
+* and the mirror under it cannot both keep 50 mV of margin. The unequal
+* drains leave the OTA an offset of -1.3 to +1.5 mV over the corners,
+* inside the output error rows. W/L of 5 keeps VDSAT with the
 * fast leg on under 200 mV at high_current. 5 um long, because 7 um put
 * the mirror pole inside the phase margin row at 5 pF and 4 um raised the
 * flicker noise by half.

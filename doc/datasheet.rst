@@ -8,8 +8,10 @@ fumrefbuf mid-supply reference buffer, IHP SG13G2
 fumrefbuf holds 0.5·VDDA on a 5 to 30 pF ADC sampling node. It draws a few
 microamperes from VDDA when enabled and only leakage in power-down, and it
 raises READY once VOUT has settled after EN. It runs from 1.08 to 1.32 V on
-VDDA and on an independent logic supply VDDD, over 0 to 85 °C, on sg13_lv
-devices only.
+VDDA and on an independent logic supply VDDD, over 0 to 85 °C. It uses
+sg13_lv devices, with sg13_hv_nmos (thick oxide) for the OTA's NMOS
+output cascode, the vbcn replica and the switches that must block VDDA in
+power-down.
 
 An rhigh divider of two 0.24 MOhm legs halves VDDA. A 10.6 pF MIM
 filter on its midpoint, split between the divider's switched top and VSS,
@@ -21,11 +23,17 @@ compensates the loop. The bias comes from a threshold-referenced current
 source, I = VGS/R on rhigh, whose reference device is sized for a VGS of
 at least 0.45 V at tt. Its current is 0.466 uA at tt and spans 0.363 to
 0.812 uA over the five corners (schematic current source, startup bench of
-the run in section 5). A wide-swing cascode
-generator turns this current into the OTA's bias lines. Each cascode line
-comes from a replica of its cascode standing on an rhigh segment, so the
-drop across the folding sources and the NMOS mirror is I·R, which follows
-the reference VGS over process and temperature. A second tail leg adds half
+the run in section 5). The bias current rises with temperature, because
+rhigh's resistance falls faster than VGS, and the OTA's tail spans 4.9 to
+16.5 uA between the low_current and high_current corners. A wide-swing
+cascode generator turns this current into the OTA's bias lines. Each
+cascode line comes from a replica of the device under the cascode at that
+device's current density, standing on a short rhigh segment, so the drain
+of the folding sources and of the NMOS mirror sits one VDSAT plus a fixed
+share of the reference VGS from its rail and follows the VDSAT over
+process, temperature and current. The NMOS output cascode is thick oxide,
+because a thin-oxide NMOS reaches a gm/gds of only 25 to 47 at any length
+in this kit. A second tail leg adds half
 of the tail, folding-source and folded-branch currents during the first
 WAKE_CYCLES clock cycles, so that the output charges faster while the
 non-dominant poles keep their distance from the unity-gain frequency. Two
@@ -131,8 +139,9 @@ points by their schematic names and so simulates every block from its
 schematic. A row that runs several settings gives its worst one at each
 corner. The five corners are those of the locked limits: tt, slow_cold
 (ss MOS, wcs passives, 0 °C, 1.08 V), fast_hot (ff MOS, bcs passives,
-85 °C, 1.32 V), low_current (ff MOS, wcs passives, 85 °C, 1.08 V) and
-high_current (ss MOS, bcs passives, 0 °C, 1.08 V). In the wake runs EN
+85 °C, 1.32 V), low_current (ff MOS, wcs passives, 0 °C, 1.08 V), the
+lowest bias current of the 40 crossings, and high_current (sf MOS, bcs
+passives, 85 °C, 1.08 V), the highest at the low supply. In the wake runs EN
 rises 20 ns after a rising CLK edge, the phase that delays the synchroniser
 most.
 
@@ -147,7 +156,7 @@ With WAKE_CYCLES of 8 or 15, VOUT settles only after the fast leg turns
 off, because that step moves VOUT by more than the 0.1 % band (wake figure
 fast_off_step_mv of the same run). READY still rises after VOUT has
 settled at every corner and setting. The bias current spans a factor of
-2.2 over the corners, and so do the OTA's bandwidth and slew rate.
+3.4 over the corners, and so do the OTA's bandwidth and slew rate.
 
 The plots below are drawn by scripts/datasheet_plots.gp from the wake,
 loop and noise benches of the same run. The wake-up runs at tt with
@@ -188,41 +197,46 @@ with refbuf_ota and refbuf_cbias extracted.
 
 The split by device group needs the schematic's device names, because the
 extracted blocks are renumbered. The two tables below come from ``signoff
-sim signoff/refbuf.toml noise --schematic`` at commit aca4bde, every block
-from its schematic. The first gives the output density in nV/rtHz at tt
-and low_current (lc), the second the rms output noise of each group in uV.
+sim signoff/refbuf.toml noise --schematic`` on the cells of commit
+0fab443, every block from its schematic. The first gives the output
+density in nV/rtHz at tt and low_current (lc), the second the rms output
+noise of each group in uV.
 
 ================  ==========  ==========  ===========  ===========
 Group             tt, 10 Hz   lc, 10 Hz   tt, 100 kHz  lc, 100 kHz
 ================  ==========  ==========  ===========  ===========
-divider           97.4        93.5        33.8         35.5
-input pair        352.4       409.8       12.5         15.2
-folding sources   777.9       864.8       17.6         21.7
-NMOS mirror       332.1       342.6       9.4          11.2
-cascode bias      132.6       119.0       4.2          4.6
-current source    58.9        46.3        5.2          4.9
-PMOS cascodes     44.7        62.8        0.9          1.4
-tail              14.0        10.5        0.4          0.4
-total             934.0       1030.7      41.8         46.2
+divider           97.4        92.8        33.6         30.2
+input pair        261.7       242.6       12.5         14.4
+folding sources   628.7       657.5       18.2         22.5
+NMOS mirror       387.4       393.8       11.5         13.8
+cascode bias      211.4       199.7       6.4          7.3
+current source    49.3        41.3        4.9          5.4
+PMOS cascodes     28.9        25.6        0.7          0.7
+tail              19.4        20.3        0.5          0.6
+total             819.5       835.2       42.6         43.6
 ================  ==========  ==========  ===========  ===========
 
 ================  ============  ============  ============  ============  ============
 Group, in band    tt            slow_cold     fast_hot      low_current   high_current
 ================  ============  ============  ============  ============  ============
-divider           0.84          0.83          0.85          0.84          0.74
-input pair        2.65          2.56          2.99          3.08          2.59
-folding sources   5.85          6.32          5.37          6.51          5.05
-NMOS mirror       2.50          2.80          2.03          2.58          2.18
-cascode bias      1.00          1.20          0.71          0.90          0.86
-current source    0.44          0.53          0.31          0.35          0.40
-total             7.03          7.53          6.59          7.76          6.20
-total, wideband   37.8          36.4          41.5          41.1          35.7
+divider           0.84          0.83          0.85          0.83          0.75
+input pair        1.97          1.91          2.21          1.83          2.40
+folding sources   4.73          5.07          4.38          4.95          4.44
+NMOS mirror       2.91          3.08          2.58          2.96          2.65
+cascode bias      1.59          2.11          1.15          1.50          1.31
+current source    0.37          0.43          0.25          0.31          0.27
+total             6.17          6.65          5.73          6.30          5.90
+total, wideband   37.9          36.7          41.2          36.3          41.1
 ================  ============  ============  ============  ============  ============
 
-The wideband row of 50 uV is met at every corner, with the divider's share
-at 17 to 21 uV behind the vmid filter. The in-band row of 3 uV is not.
-Flicker noise of the 4.5 um PMOS folding sources gives 5.1 to 6.5 uV, and
-the input pair and the NMOS mirror add 2.0 to 3.1 uV each. Three attempts
+The wideband row of 50 uV is met at 20 pF at every corner, with the
+divider's share at 17 to 21 uV behind the vmid filter. The in-band row of
+3 uV is not. Flicker noise of the 4.5 um PMOS folding sources gives 4.4 to
+5.1 uV, and the NMOS mirror and the input pair add 2.6 to 3.1 uV and 1.8
+to 2.4 uV. On the schematic the worst corner was 7.42 uV (low_current)
+before the rebias and is 6.65 uV (slow_cold) after it: the 2 um input pair
+and the wider folding sources took noise off, and the 5 um mirror, shorter
+than the 10 um one before, gave part of it back. Three attempts
 to lower it are kept in Reference buffer design failures, section 6. The
 best, 10 um folding sources with a faster vbp line, reached 4.2 to 5.1 uV
 but raised READY before VOUT had settled at WAKE_CYCLES 0, so the row
@@ -296,21 +310,32 @@ The bench also reads vmid 50 ns after en_a (landing) and 8 us after en_a
 settled value, and the largest excursions of VOUT while the switch is
 closed and of vmid after it closes. These figures are printed in the
 bench's log and held by no row. The table below gives them, with the
-recovery, from the fresh-clone CI run of .ci/run at commit aca4bde (reset
-to VSS, refbuf_ota and refbuf_cbias extracted), which used the corners of
-that commit.
+recovery, from ``signoff sim signoff/refbuf.toml kick --samples 0`` at the
+five corners on the cells of commit 0fab443 (reset to VSS, refbuf_ota and
+refbuf_cbias extracted).
 
 ============  ========  ==========  ==========  ===========  ==========
 Corner        vmid      vmid        VOUT kick   vmid kick    Recovery
               landing   residue     (mV)        (mV)         (us)
               (mV)      (mV)
 ============  ========  ==========  ==========  ===========  ==========
-tt            -6.78     0.024       52.10       0.468        0.742
-slow_cold     -3.94     0.280       44.30       0.343        1.042
-fast_hot      -11.47    0.000       56.39       0.726        0.421
-low_current   -3.69     0.032       47.57       0.413        0.927
-high_current  -10.97    0.016       42.38       0.485        0.564
+tt            -21.45    0.054       51.01       0.693        0.784
+slow_cold     -16.17    0.636       43.30       0.491        1.095
+fast_hot      -28.04    0.000       55.15       1.160        0.455
+low_current   -15.33    0.207       46.88       0.501        1.192
+high_current  -24.66    0.003       44.24       0.952        0.486
 ============  ========  ==========  ==========  ===========  ==========
+
+vmid now lands 15 to 28 mV low, against 4 to 11 mV before the rebias,
+because the 2 um input pair takes twice the gate charge from vmid as it
+turns on. The filter's upper half was trimmed for the 1 um pair. The
+residue still decays with the divider's time constant, and the wake-up
+rows hold at every corner and load (section 5). With the reset to VDDA the
+same run gives recoveries of 0.49 to 1.21 us at four corners, but 8.49 us
+at fast_hot: the kick lifts vmid by 0.87 mV there, more than the 0.66 mV
+band, and VOUT follows it back with vmid. No row holds the recovery with
+the reset to VDDA. The track time of that setting, which the ADC needs,
+is 0.41 us at fast_hot (table above).
 
 8 Loads and mismatch
 ====================
