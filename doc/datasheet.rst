@@ -327,9 +327,8 @@ high_current  -24.66    0.003       44.24       0.952        0.486
 ============  ========  ==========  ==========  ===========  ==========
 
 vmid now lands 15 to 28 mV low, against 4 to 11 mV before the rebias,
-because the 2 um input pair takes twice the gate charge from vmid as it
-turns on. The filter's upper half was trimmed for the 1 um pair. The
-residue still decays with the divider's time constant, and the wake-up
+which doubled the input pair's gate area. The filter's upper half was
+trimmed for the earlier pair. The residue still decays with the divider's time constant, and the wake-up
 rows hold at every corner and load (section 5). With the reset to VDDA the
 same run gives recoveries of 0.49 to 1.21 us at four corners, but 8.49 us
 at fast_hot: the kick lifts vmid by 0.87 mV there, more than the 0.66 mV
