@@ -350,10 +350,115 @@ part in it. The findings below changed the plan before design work.
        enabled) and to VSS.
      - psrr_gate, at least 40 dB at every corner
 
-5 Open points
+5 Review of the quiet reference
+===============================
+
+The landed quiet-reference design was run again on a fresh clone, at
+crossings of process, supply, temperature and rhigh, and read as
+netlists, benches and waveforms. The first finding corrected the corners
+of the locked limits themselves. The figures in the Fix column come from
+``signoff sim`` on the cells of commit 0fab443, with refbuf_ota and
+refbuf_cbias extracted unless the entry says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - high
+     - The plan put the lowest bias current at 85 °C and the highest at
+       0 °C. The tail current rises with temperature, because rhigh's
+       resistance falls faster than VGS: 4.9 uA at ff, 1.08 V, 0 °C, wcs,
+       and 16.5 to 18.6 uA at 85 °C with bcs. The speed rows never ran at
+       the lowest current, nor the headroom at the highest.
+     - low_current is ff, 1.08 V, 0 °C, wcs, and high_current sf, 1.08 V,
+       85 °C, bcs, in the locked limits and in refbuf_margin.toml.
+     - every row at the new corners
+   * - Q2
+     - high
+     - At the new high_current the gain was 51.9 dB (52.3 dB with the fast
+       leg on) against 60 dB, and 45.4 dB in the worst of 30 mismatch
+       samples. The margin deck missed 50 mV at 11 of 40 crossings. The
+       7.5 um by 10 um mirror ran at a VDSAT of 0.30 to 0.35 V, and the
+       cascode lines followed the reference's VGS.
+     - Thick-oxide NMOS output cascode, 25 um by 5 um mirror, wider
+       folding sources and cascodes, and cascode lines from replicas at
+       the current density of the device under each cascode, with a share
+       of the vbcp replica's current switched in with the fast leg. Gain
+       68.2 dB at high_current, 64.5 dB with the fast leg on, phase margin
+       66.2 degrees or more. On the schematic the margin deck gives
+       54.6 mV or more and a branch share of 42.7 % or more at all 40
+       crossings, and in-band noise of 5.7 to 6.7 uV.
+     - gain_margin (63 dB, fast leg off and on), gain_mismatch at
+       high_current and fast_hot, pm_mismatch, sat_margin and
+       branch_share at the five corners, make crossings
+   * - Q3
+     - high
+     - Core wake deck, slow_cold, 30 pF, WAKE_CYCLES 0, 10 mismatch
+       samples: READY margin 0.04 to 1.68 us, so about 7 % of parts would
+       raise READY before VOUT settles.
+     - Open. The mismatch rows still run at tt with 20 pF. The nominal
+       margin at that point is 1.55 us on the rebiased cells (schematic).
+     - listed in signoff/pending
+   * - Q4
+     - medium
+     - Power-down 91.8 nA at fast_hot against 100 nA. Three thin-oxide
+       switches above the PMOS-line sinks leaked 16.8 nA each, and the
+       slew clamps' gates on vbp drew 8.6 nA.
+     - A thin-oxide NMOS leaks about 10 nA per um at ff and 85 °C from
+       0.5 um of length up, so the four switches are thick oxide and sit
+       under their sinks. The clamp gates follow vbp through a switch
+       and sit at VSS in power-down. 39.8 nA at fast_hot.
+     - idd_pd_margin (50 nA) at every corner
+   * - Q5
+     - medium
+     - The wideband noise row ran at 20 pF only, 78.9 uV at 5 pF and
+       fast_hot against 41.4 uV at 20 pF.
+     - The noise bench takes the load as a parameter, and the datasheet
+       gives 5, 20 and 30 pF. noise_wide stays at 20 pF.
+     - noise_wide, noise_wide_load (5 and 30 pF, no limit)
+   * - Q6
+     - medium
+     - The ADC samples VOUT as its switch opens. At slow_cold VOUT was
+       -0.745 mV from final then, outside the 0.1 % band, while the
+       recovery row passed. The capacitor was always reset to VSS.
+     - The kick bench prints the error at opening and the track time for
+       0.1 %, with the reset to VSS and to VDDA, and the datasheet gives
+       both per corner.
+     - kick_open_error, kick_track and their VDDA settings (no limit);
+       kick_recovery
+   * - Q7
+     - medium
+     - The crossing tables and datasheet sections 8 and 14 were older than
+       the design, and doc/mismatch.rst was a 10-sample trial.
+     - make crossings (short benches and the margin deck at 40 crossings,
+       the wake deck at eight) and make mismatch (300 samples at tt and
+       low_current) on the landed design, each naming its commit.
+     - doc/crossings_short.rst, doc/crossings_margin.rst,
+       doc/crossings_wake.rst, doc/mismatch.rst
+   * - Q8
+     - medium
+     - CI took 2630 s at the landing. 21 whole-macro wake runs took 108 of
+       153 CPU-minutes, and the divider_slip fault reran one.
+     - The locked wake rows name their setting, so they share runs, the
+       30 pF READY row runs on the core deck, the fault fails the error
+       row over mismatch on the offset bench, the wake deck's step
+       control watches 3 fC in place of 1 fC, and the three short
+       configurations run beside the macro's.
+     - .ci/run wall time in the README
+
+6 Open points
 =============
 
-A supply ramp with EN high from the start (R13) and the model's settling
-for good (R18) are not built yet. The layout findings R20 to R24 wait for
-the drawing of the divider, the current source and the clamps. The in-band
-noise row stays unmet with its best figure in signoff/pending.
+READY under mismatch where its margin is smallest (Q3), a supply ramp with
+EN high from the start (R13, P2, P3) and the model's settling for good
+(R18) are not built yet. The layout findings R20 to R24 wait for the
+drawing of the divider, the current source and the clamps, and for a
+review of the redrawn OTA and cascode bias generator against them. Each
+stands in signoff/pending, and the in-band noise row stays there unmet
+with its best figure.
