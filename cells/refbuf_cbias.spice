@@ -49,29 +49,29 @@ XMP5 vbpf vbpf vdda vdda sg13_lv_pmos w=1u    l=1u ng=2
 * Replica of the folding source, three units at its current density, so
 * that vbcp sits one source VSG under pc. The cascode's VSG is smaller by
 * about the source's overdrive, which leaves the source that overdrive
-* plus the I*R drop on 88 um of rhigh. The drop is a fixed share of the
+* plus the I*R drop on 90 um of rhigh. The drop is a fixed share of the
 * reference VGS and the overdrive follows the source's VDSAT from 126 mV
 * at low_current to 204 mV at high_current.
 XMP2 vbcp vbcp pc   vdda sg13_lv_pmos w=4.5u  l=4.5u ng=3
-XRP  vdda pc   vss  rhigh w=0.5u l=88u
+XRP  vdda pc   vss  rhigh w=0.5u l=90u
 
 * ---------------------------------------------------------------------------
 * NMOS lines
 * ---------------------------------------------------------------------------
 * vbcn sits at the thick cascode's VGS plus the mirror's drain, within
 * 0.19 V of vdda at high_current, so its source runs on a line of its own
-* at low overdrive (VDSAT 140 mV where the vbp finger needs 204 mV). The
+* at low overdrive (VDSAT 130 mV where the vbp finger needs 204 mV). The
 * clamp holds that line at vdda in power-down.
-XMP7 vbpl vbpl vdda vdda sg13_lv_pmos w=32u   l=2u ng=16
+XMP7 vbpl vbpl vdda vdda sg13_lv_pmos w=48u   l=2u ng=24
 XMCL vbpl en   vdda vdda sg13_lv_pmos w=0.5u  l=0.5u
-XMP3 vbcn vbpl vdda vdda sg13_lv_pmos w=32u   l=2u ng=16
+XMP3 vbcn vbpl vdda vdda sg13_lv_pmos w=48u   l=2u ng=24
 XMP4 vbnf vbp  vdda vdda sg13_lv_pmos w=3u    l=4.5u ng=2
-* Replica of the thick cascode at 25 times its current density, on 50 um
-* of rhigh. The mirror's drain then sits at the I*R drop plus the
+* Replica of the thick cascode at 25 times its current density, on
+* 50.5 um of rhigh. The mirror's drain then sits at the I*R drop plus the
 * replica's extra overdrive, which grows with the mirror's VDSAT from
 * 190 mV at low_current to 310 mV at high_current.
 XMN3 vbcn vbcn nc   vss  sg13_hv_nmos w=3u    l=1u
-XRN3 nc   vss  vss  rhigh w=0.5u l=50u
+XRN3 nc   vss  vss  rhigh w=0.5u l=50.5u
 * fast-leg tail copy on its own diode, two units
 XMN4 vbnf vbnf vss  vss  sg13_lv_nmos w=2u    l=1u ng=2
 

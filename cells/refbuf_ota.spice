@@ -31,19 +31,24 @@ XMTF  tail  gtf  vss   vss  sg13_lv_nmos w=12u l=1u ng=12
 * ---------------------------------------------------------------------------
 * Folding sources
 * ---------------------------------------------------------------------------
-* 34 units of the 1.5 um by 4.5 um vbp finger, tail/2 plus a 4 uA branch
-* at tt, so the branch keeps 42 % or more of the source at every crossing.
-* Long, because a source's flicker current goes as I/L^2, and wide for a
-* VDSAT that leaves the cascode 50 mV at high_current with the fast leg on.
+* 40 units of the 1.5 um by 4.5 um vbp finger, tail/2 plus a 5.3 uA branch
+* at tt, so each source gives more than the whole tail at every crossing
+* (branch share 51 % or more). With less, the folding node fell onto its
+* clamp while one input device took the whole tail, and at the end of the
+* wake-up slew VOUT rose 2 mV over its final value and settled after READY
+* at slow_cold (extracted core wake deck). Long, because a source's flicker current goes as I/L^2, and
+* wide for a VDSAT that leaves the cascode 50 mV at high_current with the
+* fast leg on.
 * Not longer, because their gate load on vbp sets how fast the line comes
 * up at enable, and 10 um sources let the tail run ahead of them.
-XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=51u l=4.5u ng=34
-XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=51u l=4.5u ng=34
-* 14 short units of the vbpf finger, about half the source. Their noise
-* does not count, and a small gate load lets gpf come down before the fast
-* tail is on.
-XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=7u l=1u ng=14
-XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=7u l=1u ng=14
+XMF1  fold1 vbp  vdda  vdda sg13_lv_pmos w=60u l=4.5u ng=40
+XMF2  fold2 vbp  vdda  vdda sg13_lv_pmos w=60u l=4.5u ng=40
+* 10 short units of the vbpf finger, enough to keep the sources above the
+* whole tail with the fast leg on. More only adds branch current, which
+* takes gain with the leg on. Their noise does not count, and a small gate
+* load lets gpf come down before the fast tail is on.
+XMFF1 fold1 gpf  vdda  vdda sg13_lv_pmos w=5u l=1u ng=10
+XMFF2 fold2 gpf  vdda  vdda sg13_lv_pmos w=5u l=1u ng=10
 
 * ---------------------------------------------------------------------------
 * PMOS cascodes

@@ -584,6 +584,19 @@ noise and power-down benches and of a margin deck at the 40 crossings.
        sink's drain low, which cut the sink's current by 18 %.
      - Each switch sits under its sink with its source on vss. The
        power-down current is then 41 nA at fast_hot.
+   * - READY 0.55 us before VOUT settled at slow_cold, 20 pF, WAKE_CYCLES
+       = 0, with the drawn blocks extracted (core wake deck), and the
+       sequencer bench around the model failing at slow_cold with VOUT
+       0.105 % off when READY rose
+     - With 34 source units the branch share fell to 47 %, so a folding
+       source gave less than the whole tail. During the wake-up slew the
+       folding node fell onto its clamp, and at the end of the slew VOUT
+       rose 2.1 mV over its final value and decayed with the divider's
+       2 us. The model's lift went from 2.9 to 5.3 mV.
+     - 40 source units, so each source gives more than the whole tail at
+       every crossing (51.4 % or more), and 10 in place of 14 fast-leg
+       source units, because more only adds branch current. A wider vbcn
+       source and 90 um and 50.5 um replica resistors keep the margins.
    * - Core wake deck: "fast_a falls at 19.5042 us with the clock steady"
        at high_current, WAKE_CYCLES = 15
      - At sf, 85 °C and 1.08 V the clock buffer into 20 fF is 0.4 ns slower
