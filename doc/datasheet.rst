@@ -377,12 +377,16 @@ of commit ee407dc, OTA and cascode bias extracted. VOUT settled at
 The rows overshoot_load, settle_load and ready_margin_load hold the wake-up
 at 5 and 30 pF with WAKE_CYCLES 0 and 15 at every corner, and
 settle_mismatch and ready_margin_mismatch hold it over 30 mismatch samples
-at tt with WAKE_CYCLES 0. Each folded branch carries at least 40 % of its
-folding source at every corner, so that a 4-sigma mismatch of the source,
-its tail half and the cascode bias references leaves half of it, and the
-rows gain_mismatch, ugb_mismatch and error_mismatch hold the loop and the
-output error in every one of 30 samples at low_current, the lowest bias.
-Their figures are in the table of section 5.
+at tt with WAKE_CYCLES 0. Each folding source gives more than the whole
+tail, so each folded branch carries more than half of its source at every
+crossing, and a mismatch of the source, its tail half and the cascode bias
+references leaves the folding node above its clamp while the pair slews.
+Each loop and error row over mismatch runs where its figure is tightest,
+30 fixed-seed samples each: gain_mismatch at high_current and fast_hot,
+where the stack has the least headroom, ugb_mismatch at low_current, the
+lowest bias, error_mismatch at low_current and fast_hot, and pm_mismatch
+at fast_hot with 5 pF and the fast leg on. Their figures are in the table
+of section 5.
 
 ``make mismatch`` runs the offset bench over 300 fixed-seed samples at tt
 and at low_current, outside CI, and writes its table with every sample

@@ -12,8 +12,10 @@ synchronises EN, holds a second OTA tail leg on for WAKE_CYCLES cycles of the
 1 MHz clock, and raises READY once both the count and the bias flag allow. In
 power-down every node is parked at a rail.
 
-All circuits are hand-written SPICE on sg13_lv devices, rhigh and cap_cmim
-of the PDK, and the sequencer is synthesisable SystemVerilog mapped onto
+All circuits are hand-written SPICE on sg13_lv devices, sg13_hv_nmos where
+a thin-oxide NMOS falls short (the OTA's output cascode and the switches
+that block VDDA in power-down), rhigh and cap_cmim of the PDK, and the
+sequencer is synthesisable SystemVerilog mapped onto
 sg13g2_stdcell. A real-number SystemVerilog model of the analog core, whose
 parameters are measured on the transistors, serves system simulation. The
 figures are in [the datasheet](doc/datasheet.rst).
