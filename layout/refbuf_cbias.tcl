@@ -143,8 +143,8 @@ set pitch_track 0.70
 set mirror_n {dn n0 n1 n2 n5 n7 n0 n1 n2 n5 n7 n7 n5 n2 n1 n0 n7 n5 n2 n1 n0 dn d4 mn4 mn4 d4}
 set thick_n  {sn1 sn2 sn5 sn7 d3 mn3 d3}
 set vbp_p    {mcl dp p1 p4 p1 p4 p1 dp p2 p2 p2 dp}
-set vbpl_a   {dl p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 dl d5 p5 p5 d5}
-set vbpl_b   {dl p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 dl}
+set vbpl_a   {dl p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 dl d5 p5 p5 d5}
+set vbpl_b   {dl p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 dl}
 
 # slot  model    w     l     drain  gate  source
 array set role {
@@ -436,9 +436,9 @@ set top_contact [expr {$level(iref) - $pitch_track}]
 
 # name  segments  length
 set resistors {
-    xrn3  2  25.0
+    xrn3  2  25.25
     xrn   2  10.0
-    xrp   4  22.0
+    xrp   4  22.5
 }
 
 set x [expr {$lane_nc + 1.00}]
