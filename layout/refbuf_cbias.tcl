@@ -140,10 +140,12 @@ set pitch_track 0.70
 # the reference with its four sinks and the vbp mirror its diode with the
 # vbnf source, both mirror-symmetric about their centres. The vbpl diode and
 # the vbcn source alternate in pairs, in opposite order in the two rows.
+# The vbpf diode and its dummies close the vbp row, so that the two vbpl
+# rows are equally wide and set the block's width.
 set mirror_n {dn n0 n1 n2 n5 n7 n0 n1 n2 n5 n7 n7 n5 n2 n1 n0 n7 n5 n2 n1 n0 dn d4 mn4 mn4 d4}
 set thick_n  {sn1 sn2 sn5 sn7 d3 mn3 d3}
-set vbp_p    {mcl dp p1 p4 p1 p4 p1 dp p2 p2 p2 dp}
-set vbpl_a   {dl p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 dl d5 p5 p5 d5}
+set vbp_p    {mcl dp p1 p4 p1 p4 p1 dp p2 p2 p2 dp d5 p5 p5 d5}
+set vbpl_a   {dl p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 dl}
 set vbpl_b   {dl p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 p3 p7 p7 p3 dl}
 
 # slot  model    w     l     drain  gate  source
@@ -213,14 +215,14 @@ set c2_top [stack_tracks {
 set gate_thick [expr {$c2_top + 0.15 + 0.45 + [widest $thick_n] + 0.22}]
 
 # Channel between the switches and the vbp row, from the bottom
-set c1_top [stack_tracks {vbcn.l vbp.u vbnf.u vbcp.u vbpl.u pc.u} $gate_thick]
+set c1_top [stack_tracks {vbcn.l vbp.u vbnf.u vbcp.u vbpl.u vbpf.u pc.u} $gate_thick]
 set gate_vbp  [expr {$c1_top + 0.15 + 0.45 + [widest $vbp_p] + 0.22}]
 set rail_mid  [expr {$gate_vbp + 1.00}]
 set gate_vbpl [expr {$rail_mid + 1.00}]
 
 # Channel between the two vbpl rows, from the bottom
 set c3_base [expr {$gate_vbpl + 0.22 + [widest $vbpl_a] + 0.45 + 0.15 - $pitch_track}]
-set c3_top  [stack_tracks {vbpl.a vbcn.a vbpf.a vbpl.b vbcn.b} $c3_base]
+set c3_top  [stack_tracks {vbpl.a vbcn.a vbpl.b vbcn.b} $c3_base]
 set gate_top [expr {$c3_top + 0.15 + 0.45 + [widest $vbpl_b] + 0.22}]
 set rail_top [expr {$gate_top + 1.00}]
 set top_edge [expr {$rail_top + 0.15 + 0.45}]
@@ -242,7 +244,7 @@ set joins {
     vbp   {vbp.l vbp.u}
     vbcp  {vbcp.l vbcp.u}
     vbnf  {vbnf.l vbnf.u}
-    vbpf  {vbpf.l vbpf.a}
+    vbpf  {vbpf.l vbpf.u}
     vbpl  {vbpl.l vbpl.u vbpl.a vbpl.b}
     vbcn  {vbcn.l vbcn.a vbcn.b}
     sn1   {sn1.l sn1.u}
@@ -364,11 +366,11 @@ wire_row $row_thick {} {
 
 wire_row $row_vbp $rail_mid {
     vdda rail    vbp  vbp.u   vbnf vbnf.u  vbcp vbcp.u  pc   pc.u
-    vbpl vbpl.u
+    vbpl vbpl.u  vbpf vbpf.u
 } {vbp vbp.gate en en.pmos}
 
 wire_row $row_vbpl_a $rail_mid {
-    vdda rail    vbpl vbpl.a  vbcn vbcn.a  vbpf vbpf.a
+    vdda rail    vbpl vbpl.a  vbcn vbcn.a
 } {vbpl vbpl.gate.a}
 
 wire_row $row_vbpl_b $rail_top {
