@@ -85,9 +85,9 @@ set half_tail  {t t t tf t t t t tf t t t t tf t t t}
 set tail       [concat dt $half_tail [lreverse $half_tail] dt]
 set pair       [concat da [lrepeat 6 a b b a] da]
 set cascode_n  [concat dn [lrepeat 32 nb] dn]
-set sources1   [concat df [lrepeat 17 f1] df]
-set sources2   [concat df [lrepeat 17 f2] df]
-set fast       [concat sc1 dff [lrepeat 7 ff1 ff2 ff2 ff1] dff kr]
+set sources1   [concat df [lrepeat 20 f1] df]
+set sources2   [concat df [lrepeat 20 f2] df]
+set fast       [concat sc1 dff [lrepeat 5 ff1 ff2 ff2 ff1] dff kr]
 set cascode_p  [concat sp1 dc [lrepeat 6 ca cb cb ca] dc sp2]
 
 # row  kind  slots, kind h for thick-oxide NMOS
