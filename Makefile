@@ -7,6 +7,7 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/refbuf_*.tcl))
+MERGED  := $(patsubst build/layout/%.gds,build/merged/%.spice,$(LAYOUTS))
 
 export TMPDIR := /tmp
 comma := ,
@@ -27,12 +28,19 @@ build/syn/refbuf_seq.spice: rtl/refbuf_seq.sv syn/refbuf_seq.tcl
 # ---------------------------------------------------------------------------
 # Drawn blocks and the project's own rule measurement
 # ---------------------------------------------------------------------------
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl $(wildcard layout/*.py)
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
+# The benches simulate each drawn block from Magic's extraction with its
+# parallel fingers merged into one device each (scripts/merge_fingers.tcl).
+build/merged/%.spice: build/layout/%.gds cells/%.spice scripts/merge_fingers.tcl layout/extract.toml
+	@mkdir -p build/merged
+	$(SIGNOFF) extract layout/extract.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice cells/$*.spice $@
 
 rules: $(LAYOUTS)
 	@test -n "$(LAYOUTS)" || { echo "rules: no drawn block" >&2; exit 1; }
@@ -47,7 +55,7 @@ rules: $(LAYOUTS)
 # the wake deck at the crossings where they showed the worst figures.
 WAKE_CROSSINGS := ss_0c_1v08_wcs,ss_0c_1v32_bcs,sf_0c_1v08_wcs,fs_85c_1v08_wcs,sf_85c_1v08_bcs,ff_85c_1v32_bcs,fs_0c_1v32_bcs,tt_85c_1v08_wcs
 
-crossings: netlist $(LAYOUTS)
+crossings: netlist $(LAYOUTS) $(MERGED)
 	tclsh scripts/crossings.tcl -table build/crossings/short.txt \
 	    -rst doc/crossings_short.rst loop psrr pd startup bias_loop biasok
 	tclsh scripts/crossings.tcl -table build/crossings/margin.txt \
@@ -64,7 +72,7 @@ JOBS             ?= 3
 MISMATCH_CORNERS := tt,low_current
 MISMATCH_RUN     ?= signoff sim signoff/refbuf.toml offset --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) (make mismatch) on $(shell date -u +%Y-%m-%d) at commit $(shell git describe --always --dirty)
 
-mismatch: netlist $(LAYOUTS)
+mismatch: netlist $(LAYOUTS) $(MERGED)
 	@status=0; \
 	$(SIGNOFF) sim signoff/refbuf.toml offset --corner $(MISMATCH_CORNERS) \
 	    --samples $(SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
@@ -76,7 +84,7 @@ mismatch: netlist $(LAYOUTS)
 # ---------------------------------------------------------------------------
 MODEL_CORNERS := tt slow_cold fast_hot
 
-model-params: netlist $(LAYOUTS)
+model-params: netlist $(LAYOUTS) $(MERGED)
 	$(SIGNOFF) sim signoff/refbuf.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) \
 	    -j 3 --out build/model_params
 	for corner in $(MODEL_CORNERS); do \
@@ -94,7 +102,7 @@ model-params: netlist $(LAYOUTS)
 # parameter, so the rows of the wake bench collapse onto a single run.
 WAKE_AT := --at wake_cycles=8 --at cload=20p --at vdd=1.2
 
-wake: netlist $(LAYOUTS)
+wake: netlist $(LAYOUTS) $(MERGED)
 	$(SIGNOFF) sim signoff/refbuf.toml wake --corner tt $(WAKE_AT)
 
 # ---------------------------------------------------------------------------
@@ -115,7 +123,7 @@ unit: netlist
 # macro's configuration, each into a log of its own that is printed after.
 SIDE_CONFIGS := $(filter-out signoff/refbuf.toml,$(CONFIGS))
 
-signoff: netlist $(LAYOUTS)
+signoff: netlist $(LAYOUTS) $(MERGED)
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do \
