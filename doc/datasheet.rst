@@ -128,7 +128,9 @@ The figures below come from the fresh-clone CI run of .ci/run on
 2026-12-26 at commit aca4bde (``signoff run signoff/refbuf.toml`` from
 ``make test``, 2958 s of wall time on 8 cores). In every transistor
 bench refbuf_ota and refbuf_cbias are simulated from their extracted
-layouts (capacitance only) and refbuf_div, refbuf_ibias and refbuf_park
+layouts (capacitance only, each group of parallel fingers merged into one
+device by scripts/merge_fingers.tcl) and refbuf_div, refbuf_ibias and
+refbuf_park
 from their schematics with estimated wire loads, which the View column
 calls extracted. The sequencer runs as kit transistor cells. The model
 rows compare the real-number model with those transistors, the seq rows
@@ -596,18 +598,30 @@ patched     16.663 to 17.776     0.495 mV
 =========
 
 refbuf_ota and refbuf_cbias are drawn by short Magic Tcl scripts from the
-kit's device generators. Both pass the kit's DRC deck and match their
-schematics in LVS in the same CI run. In the OTA the input pair is
-interdigitated in one row with the two halves mirrored about the centre,
-and the tail, the folding sources, the cascodes and the mirror are each in
-common centroid, all with dummies at the row ends. In refbuf_cbias every
-reference is drawn from several units of the finger that copies it in the
-OTA. The NMOS mirror on iref holds the reference and its three sinks, four
-2 um by 1 um fingers each, interleaved and mirror-symmetric about the
-row's centre. The PMOS mirror on vbp holds the reference and its two
-copies, two 1 um by 4.5 um fingers each, in the same way, and the vbcp and
-vbpf diodes and the NMOS line diodes sit between dummies of their own
-fingers.
+kit's device generators, one finger per call, in rows wired by metal1 stubs
+and metal2 tracks. Both pass the kit's DRC deck and match their schematics
+in LVS in the same CI run. In the OTA the input pair is interleaved over
+two rows, and the tail, the folding sources (four rows of 20 fingers, one
+half in each row), the PMOS cascodes, the fast-leg sources and the mirror
+(two rows with the halves swapped) are each in common centroid, all with
+dummies at the row ends. The thick-oxide NMOS cascode (64 fingers of 6 um by
+1 um) and the fast-leg share switch have rows of their own inside the
+thick-oxide marker, with a thick-oxide substrate tie strip. In
+refbuf_cbias every reference is drawn from units of the finger that copies
+it. The NMOS row holds the reference on iref and its four sinks,
+interleaved and mirror-symmetric about its centre, with the thick-oxide
+sink switches in a row of their own. The vbpl diode and the vbcn source
+alternate in pairs over two PMOS rows in common centroid, and the vbp
+diode is interleaved with its vbnf copy (p1 p4 p1 p4 p1) between dummies.
+
+The benches simulate each drawn block from Magic's extraction with every
+group of parallel fingers that share model, size and nets merged into one
+device with their junction areas summed (scripts/merge_fingers.tcl, run by
+``make layout``). With one PSP instance per finger the OTA had 368
+instances, and in power-down the 80 folding-source fingers held Newton to
+19 iterations a time point, so that the core wake deck crawled at every
+logic edge. Merged, it has 36, as many as the schematic, and every
+parasitic capacitor is kept.
 
 The project measures two of the kit's rules on each drawn block with its
 own script (scripts/layout_rules.tcl), beside the kit's deck. The table

@@ -597,6 +597,18 @@ noise and power-down benches and of a margin deck at the 40 crossings.
        every crossing (51.4 % or more), and 10 in place of 14 fast-leg
        source units, because more only adds branch current. A wider vbcn
        source and 90 um and 50.5 um replica resistors keep the margins.
+   * - Core wake deck crawled for over 30 minutes at slow_cold with both
+       drawn blocks extracted, at steps of picoseconds from the first logic
+       edge on
+     - Magic gives every finger a PSP instance of its own, 368 in the OTA.
+       In power-down the 80 folding-source fingers, half of them facing
+       the other way, held Newton to 19 iterations a time point (4129
+       iterations for 221 points against 306 with the schematic's
+       sources).
+     - The benches simulate Magic's extraction with each group of parallel
+       fingers merged into one device of ng fingers, facing as in the
+       schematic, with junction areas summed (scripts/merge_fingers.tcl).
+       The same deck then runs 8 us in 9 s, as the schematic does.
    * - Core wake deck: "fast_a falls at 19.5042 us with the clock steady"
        at high_current, WAKE_CYCLES = 15
      - At sf, 85 °C and 1.08 V the clock buffer into 20 fF is 0.4 ns slower
