@@ -120,6 +120,12 @@ set upright_rows {cascode_p}
 # their tracks keep a free slot on either side.
 set quiet_nets {fold1 fold2 mir}
 
+# The non-inverting gate is fed from the filter node through a high
+# resistance, so charge coupled from the output or the pair's inner nodes
+# stays on it. Its tracks get a vss track on either side and its lane runs
+# left of the rows, away from the output lanes.
+set shielded_nets {vp}
+
 set pitch_track 0.60
 set gap_device  0.24
 
@@ -176,7 +182,9 @@ set axis [expr {$column_x + 0.80 + $widest_row / 2.0}]
 # Tracks of each row: source and drain nets below it, gate nets above it.
 # Gate tracks sit over the gate contacts only for the first net, and only
 # where every finger on it is long, because a via pad on a short gate comes
-# within 0.16 um of the drain metal. The other gate nets rise on stubs.
+# within 0.16 um of the drain metal. The other gate nets rise on stubs. A
+# shielded net goes first, so the lower of its vss tracks covers the gate
+# contacts of the whole row.
 foreach {row kind slots} $rows {
     set channel {}
     set gates {}
@@ -201,17 +209,30 @@ foreach {row kind slots} $rows {
         }
         if {$all_long} {lappend long $net} else {lappend short $net}
     }
+    set first {}
+    set rest {}
+    foreach net $long {
+        if {$net in $shielded_nets} {lappend first $net} else {lappend rest $net}
+    }
     set row_channel($row) $channel
-    set row_gates($row) [concat $long $short]
+    set row_gates($row) [concat $first $rest $short]
     set row_direct($row) [expr {[llength $long] > 0}]
 }
 
-# Track slots of a list of nets from slot k, and the first slot after them.
-# free tells whether the slot under k is empty.
+# Track slots of a list of nets from slot k, the first slot after them and
+# the slots of the vss shields. free tells whether the slot under k is empty.
 proc stack {nets k free} {
-    global quiet_nets
+    global quiet_nets shielded_nets
     set slots {}
+    set shields {}
     foreach net $nets {
+        if {$net in $shielded_nets} {
+            lappend shields $k [expr {$k + 2}]
+            lappend slots [expr {$k + 1}]
+            incr k 3
+            set free 0
+            continue
+        }
         set quiet [expr {$net in $quiet_nets}]
         if {$quiet && !$free} {
             incr k
@@ -223,7 +244,7 @@ proc stack {nets k free} {
             incr k
         }
     }
-    return [list $slots $k]
+    return [list $slots $k $shields]
 }
 
 # Vertical budget, row by row from the bottom. The tie strip of a row lies
@@ -254,9 +275,12 @@ foreach {row kind slots} $rows {
     if {$kind ne "p"} {
         set lu_floor [expr {2 * ($bottom + $widest) - $tie + 0.30}]
     }
-    lassign [stack $row_gates($row) [expr {$row_direct($row) ? 0 : 1}] 1] gate_slots count
+    lassign [stack $row_gates($row) [expr {$row_direct($row) ? 0 : 1}] 1] gate_slots count shields
     foreach net $row_gates($row) k $gate_slots {
         set track($row,$net,gate) [expr {$gate_y($row) + $k * $pitch_track}]
+    }
+    foreach k $shields {
+        set track($row,vss,shield$k) [expr {$gate_y($row) + $k * $pitch_track}]
     }
     set y [expr {$gate_y($row) + $count * $pitch_track}]
 }
@@ -290,6 +314,7 @@ proc place_mos {name slot x gate_y mirrored} {
 set fingers {}
 foreach {row kind slots} $rows {
     set x [grid [expr {$axis - $row_span($row) / 2.0}]]
+    set row_left($row) $x
     set index 0
     foreach slot $slots {
         set x [expr {$x + [half_extent $slot]}]
@@ -386,6 +411,7 @@ foreach key [array names track] {
 }
 
 set spans {}
+set left_lanes {}
 foreach net [lsort [array names net_tracks]] {
     if {$net in {vss vdda} || [llength $net_tracks($net)] < 2} {
         continue
@@ -393,7 +419,30 @@ foreach net [lsort [array names net_tracks]] {
     set ys [lsort -real [lmap key $net_tracks($net) {set track($key)}]]
     set span_low($net)  [lindex $ys 0]
     set span_high($net) [lindex $ys end]
-    lappend spans [list $span_low($net) $net]
+    if {$net in $shielded_nets} {
+        lappend left_lanes $net
+    } else {
+        lappend spans [list $span_low($net) $net]
+    }
+}
+
+# Shielded lanes left of the rows. A lane keeps 5 um off the fingers,
+# because at 1 um the fold1 stub of the edge finger added 0.3 fF to vp.
+foreach net $left_lanes {
+    set left [tcl::mathfunc::min {*}[lmap key $net_tracks($net) {
+        set row_left([lindex [split $key ,] 0])
+    }]]
+    set lane_x($net) [grid [expr {$left - 5.00}]]
+    wire1 $lane_x($net) $span_low($net) $span_high($net)
+    foreach key $net_tracks($net) {
+        via $lane_x($net) $track($key)
+        reach_add $key $lane_x($net)
+    }
+    foreach row $row_names {
+        if {$tie_y($row) > $span_low($net) && $tie_y($row) < $span_high($net)} {
+            lappend crossings($row) $lane_x($net)
+        }
+    }
 }
 
 # lane_top holds the top of the highest lane in each lane position
@@ -438,6 +487,10 @@ foreach net [array names net_tracks] {
     } elseif {[llength $net_tracks($net)] == 1} {
         reach_add [lindex $net_tracks($net) 0] [expr {$right_edge - 0.15}]
     }
+}
+foreach key [array names track *,vss,shield*] {
+    set row [lindex [split $key ,] 0]
+    reach_add $key [expr {$row_right($row) - 0.15}]
 }
 foreach key [array names reach] {
     track_paint $key
