@@ -625,13 +625,13 @@ parasitic capacitor is kept.
 
 The project measures two of the kit's rules on each drawn block with its
 own script (scripts/layout_rules.tcl), beside the kit's deck. The table
-below gives its figures in the same CI run.
+below gives its figures on the layouts of the CI run of section 5.
 
 ============  ==============  ===================  =============================
 Block         N+ areas, ties  Farthest point (um)  Wide-metal spacing violations
 ============  ==============  ===================  =============================
-refbuf_ota    150, 5          8.35                 0
-refbuf_cbias  29, 1           13.17                0
+refbuf_ota    228, 8          8.35                 0
+refbuf_cbias  33, 3           7.03                 0
 ============  ==============  ===================  =============================
 
 LU.b allows 20 um. Run on shapes of known answer, the kit's deck was seen to
