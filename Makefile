@@ -84,16 +84,20 @@ mismatch: netlist $(LAYOUTS) $(MERGED)
 # ---------------------------------------------------------------------------
 MODEL_CORNERS := tt slow_cold fast_hot
 
+# The model row is judged at tt alone, so a miss at the other corners still
+# writes their parameter sets, and the target then exits with the status
+# of the runs.
 model-params: netlist $(LAYOUTS) $(MERGED)
+	@status=0; \
 	$(SIGNOFF) sim signoff/refbuf.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) \
-	    -j 3 --out build/model_params
+	    -j 3 --out build/model_params || status=1; \
 	for corner in $(MODEL_CORNERS); do \
 	    params=build/model_params/spec/model/$$corner/model.params; \
 	    test -s $$params || { echo "model-params: no $$params" >&2; exit 1; }; \
 	    { echo "# $$corner.params  model parameters at the $$corner corner"; \
 	      echo "# Written by model/model_bench.tcl through make model-params on $$(date -u +%Y-%m-%d)"; \
 	      cat $$params; } > model/params/$$corner.params; \
-	done
+	done; exit $$status
 
 # ---------------------------------------------------------------------------
 # Typical wake-up run
