@@ -8,7 +8,13 @@ refbuf core wake-up on the sequencer's clock cycles
 * here is the load on bias_ok and its output goes nowhere. Over the 50 runs
 * of the rows, lowering it as benches/wake.sp does took a third more CPU and
 * moved no time by more than 1.5 ns and no overshoot by more than 0.041 %.
-.options klu
+* gmin and abstol are ten times their defaults. With the drawn blocks
+* extracted, Newton failed on vout as the bias came up (timestep too small
+* near 5.0 us) in mismatch samples at tt and at slow_cold with 30 pF. With
+* 10 pS across each junction alone another sample failed, and with a
+* current tolerance of 10 pA as well every one of the 51 runs of the rows
+* went through, its figures within 1.5 ns of the runs that had converged.
+.options klu gmin=1e-11 abstol=1e-11
 
 .param wake_cycles = 8
 .param cload       = 20p

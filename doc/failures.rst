@@ -609,6 +609,13 @@ noise and power-down benches and of a margin deck at the 40 crossings.
        fingers merged into one device of ng fingers, facing as in the
        schematic, with junction areas summed (scripts/merge_fingers.tcl).
        The same deck then runs 8 us in 9 s, as the schematic does.
+   * - Core wake deck stopped with "Timestep too small" near 5.0 us,
+       trouble with node vout, in mismatch sample 27 at tt in the CI run
+       and at slow_cold with 30 pF, with the drawn blocks extracted
+     - Newton failed to converge as the bias came up. gmin at 10 pS alone
+       moved the failure to sample 11.
+     - The core wake deck runs with gmin and abstol ten times their
+       defaults. All 51 runs of its rows converge.
    * - Core wake deck: "fast_a falls at 19.5042 us with the clock steady"
        at high_current, WAKE_CYCLES = 15
      - At sf, 85 °C and 1.08 V the clock buffer into 20 fF is 0.4 ns slower
