@@ -4,6 +4,12 @@ refbuf_ibias start-up from presets and on a supply ramp
 * ---------------------------------------------------------------------------
 .param vdd=1.2
 
+* gmin and abstol are ten times their defaults. With the cascode bias
+* generator extracted, the operating point with the presets did not
+* converge at slow_cold, and ngspice's fallback started both preset
+* instances already running, so they printed a start-up of 0 us.
+.options gmin=1e-11 abstol=1e-11
+
 * ---------------------------------------------------------------------------
 * Supplies and controls
 * ---------------------------------------------------------------------------

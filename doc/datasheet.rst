@@ -125,8 +125,8 @@ Here s is the first edge that samples bias_ok high.
 =========
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-26 at commit aca4bde (``signoff run signoff/refbuf.toml`` from
-``make test``, 2958 s of wall time on 8 cores). In every transistor
+2026-12-26 at commit 81e50ed (``signoff run signoff/refbuf.toml`` from
+``make test``, 801 s of wall time on 8 cores). In every transistor
 bench refbuf_ota and refbuf_cbias are simulated from their extracted
 layouts (capacitance only, each group of parallel fingers merged into one
 device by scripts/merge_fingers.tcl) and refbuf_div, refbuf_ibias and
@@ -149,14 +149,16 @@ most.
 
 .. include:: figures.rst
 
-The enabled VDDA current is 27.31 uA at tt, under the 30 uA limit and
-over the 15 uA stretch target. Each folded branch now carries at least
-40 % of its folding source, and the divider draws 2.4 uA for its
-0.12 MOhm, so the current grew from the 16.53 uA of the first cut.
+The enabled VDDA current is 28.30 uA at tt, under the 30 uA limit and
+over the 15 uA stretch target. Each folding source gives more than the
+whole tail, so that the folding node holds through the wake-up slew, and
+the divider draws 2.4 uA for its 0.12 MOhm, so the current grew from the
+16.53 uA of the first cut.
 
 With WAKE_CYCLES of 8 or 15, VOUT settles only after the fast leg turns
-off, because that step moves VOUT by more than the 0.1 % band (wake figure
-fast_off_step_mv of the same run). READY still rises after VOUT has
+off wherever that step moves VOUT by more than the 0.1 % band (up to
+0.92 mV at fast_hot and high_current, wake figure fast_off_step_mv of the
+same run), and before it elsewhere. READY still rises after VOUT has
 settled at every corner and setting. The bias current spans a factor of
 3.4 over the corners, and so do the OTA's bandwidth and slew rate.
 
@@ -348,25 +350,25 @@ minutes and a core run 40 to 65 s. That deck drives en_a and fast_a
 through kit buffers on VDDD at the CLK edges that the RTL gives for the
 same EN, and places READY at the edge on which the RTL, replaying the
 measured bias_ok, raises it, 0.235 ns later as in the macro. The table
-below compares both decks at tt with 20 pF, from ``signoff sim
-signoff/refbuf.toml wake --corner tt --at wake_cycles=0,15`` at commit
-cd13a4e and ``signoff sim signoff/refbuf.toml wake_core --corner tt
---samples 0 --at cload=20p --at wake_cycles=0,15`` at commit ea98f85, with
-the OTA and cascode bias generator of that commit extracted in both. The
-core deck gives every time within 1 ns of the macro's and the overshoot
-within 0.002 percentage points.
+below compares both decks at tt with 20 pF on the landed design, the whole
+macro from the fresh-clone CI run of section 5 and the core from ``signoff
+sim signoff/refbuf.toml wake_core --corner tt --samples 0 --at cload=20p
+--at wake_cycles=0,15`` at the same commit, 81e50ed, with the OTA and
+cascode bias generator extracted in both. The core deck gives every time
+within 0.5 ns of the macro's and the overshoot within 0.0001 percentage
+points.
 
 ===============  ===========  ===========  ========  ==========
 Figure           WAKE_CYCLES  Whole macro  Core      Difference
 ===============  ===========  ===========  ========  ==========
-settle_us        0            6.18719      6.18755   +0.36 ns
+settle_us        0            5.69398      5.69436   +0.38 ns
 ready_us         0            9.98437      9.98431   −0.06 ns
-ready_margin_us  0            3.79718      3.79676   −0.42 ns
-overshoot_pct    0            3.5541       3.55523   +0.0011
-settle_us        15           17.0888      17.0885   −0.3 ns
+ready_margin_us  0            4.29038      4.28995   −0.43 ns
+overshoot_pct    0            0.0000       0.0000    0.0000
+settle_us        15           5.56325      5.56285   −0.40 ns
 ready_us         15           18.9844      18.9843   −0.1 ns
-ready_margin_us  15           1.89559      1.89577   +0.18 ns
-overshoot_pct    15           5.07379      5.07508   +0.0013
+ready_margin_us  15           13.4211      13.4215   +0.4 ns
+overshoot_pct    15           0.09640      0.09645   +0.0001
 ===============  ===========  ===========  ========  ==========
 
 The two decks were compared once more at the condition of

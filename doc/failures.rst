@@ -616,6 +616,15 @@ noise and power-down benches and of a margin deck at the 40 crossings.
        moved the failure to sample 11.
      - The core wake deck runs with gmin and abstol ten times their
        defaults. All 51 runs of its rows converge.
+   * - Start-up from presets printed 0 us at slow_cold in the CI run, and
+       signoff noted an operating point found only by ngspice's transient
+       fallback
+     - With the cascode bias generator extracted, the operating point with
+       the presets did not converge (gmin and source stepping failed), and
+       the fallback started both preset instances already running.
+     - The start-up deck runs with gmin and abstol ten times their
+       defaults. slow_cold then gives 1.20 us from ground and 3.29 us from
+       the supply, as on the schematic.
    * - Core wake deck: "fast_a falls at 19.5042 us with the clock steady"
        at high_current, WAKE_CYCLES = 15
      - At sf, 85 °C and 1.08 V the clock buffer into 20 fF is 0.4 ns slower
