@@ -202,51 +202,53 @@ with refbuf_ota and refbuf_cbias extracted.
 The split by device group needs the schematic's device names, because the
 extracted blocks are renumbered. The two tables below come from ``signoff
 sim signoff/refbuf.toml noise --schematic`` on the cells of commit
-0fab443, every block from its schematic. The first gives the output
+c9ecf73, every block from its schematic. The first gives the output
 density in nV/rtHz at tt and low_current (lc), the second the rms output
 noise of each group in uV.
 
 ================  ==========  ==========  ===========  ===========
 Group             tt, 10 Hz   lc, 10 Hz   tt, 100 kHz  lc, 100 kHz
 ================  ==========  ==========  ===========  ===========
-divider           97.4        92.8        33.6         30.2
-input pair        261.7       242.6       12.5         14.4
-folding sources   628.7       657.5       18.2         22.5
-NMOS mirror       387.4       393.8       11.5         13.8
-cascode bias      211.4       199.7       6.4          7.3
-current source    49.3        41.3        4.9          5.4
-PMOS cascodes     28.9        25.6        0.7          0.7
-tail              19.4        20.3        0.5          0.6
-total             819.5       835.2       42.6         43.6
+divider           97.4        92.8        33.5         30.2
+input pair        260.6       241.8       12.5         14.4
+folding sources   680.8       712.1       19.8         24.4
+NMOS mirror       481.2       495.2       13.0         15.6
+cascode bias      262.0       252.7       8.0          9.3
+current source    64.0        54.7        6.0          6.8
+PMOS cascodes     30.4        27.3        0.7          0.7
+tail              26.2        27.7        0.6          0.8
+total             920.2       942.2       44.0         45.7
 ================  ==========  ==========  ===========  ===========
 
 ================  ============  ============  ============  ============  ============
 Group, in band    tt            slow_cold     fast_hot      low_current   high_current
 ================  ============  ============  ============  ============  ============
 divider           0.84          0.83          0.85          0.83          0.75
-input pair        1.97          1.91          2.21          1.83          2.40
-folding sources   4.73          5.07          4.38          4.95          4.44
-NMOS mirror       2.91          3.08          2.58          2.96          2.65
-cascode bias      1.59          2.11          1.15          1.50          1.31
-current source    0.37          0.43          0.25          0.31          0.27
-total             6.17          6.65          5.73          6.30          5.90
-total, wideband   37.9          36.7          41.2          36.3          41.1
+input pair        1.96          1.91          2.19          1.82          2.38
+folding sources   5.12          5.49          4.74          5.36          4.80
+NMOS mirror       3.62          3.86          3.18          3.73          3.29
+cascode bias      1.97          2.56          1.44          1.90          1.65
+current source    0.48          0.56          0.32          0.41          0.35
+total             6.93          7.50          6.35          7.10          6.55
+total, wideband   39.9          39.0          42.5          38.6          42.4
 ================  ============  ============  ============  ============  ============
 
 The wideband row of 50 uV is met at 20 pF at every corner, with the
 divider's share at 17 to 21 uV behind the vmid filter. The in-band row of
-3 uV is not. Flicker noise of the 4.5 um PMOS folding sources gives 4.4 to
-5.1 uV, and the NMOS mirror and the input pair add 2.6 to 3.1 uV and 1.8
+3 uV is not. Flicker noise of the 4.5 um PMOS folding sources gives 4.7 to
+5.5 uV, and the NMOS mirror and the input pair add 3.2 to 3.9 uV and 1.8
 to 2.4 uV. On the schematic the worst corner was 7.42 uV (low_current)
-before the rebias and is 6.65 uV (slow_cold) after it: the 2 um input pair
-and the wider folding sources took noise off, and the 5 um mirror, shorter
-than the 10 um one before, gave part of it back. Three attempts
-to lower it are kept in Reference buffer design failures, section 6. The
-best, 10 um folding sources with a faster vbp line, reached 4.2 to 5.1 uV
-but raised READY before VOUT had settled at WAKE_CYCLES 0, so the row
-stands unmet in signoff/pending with the figure of this design.
+before the rebias and is 7.50 uV (slow_cold) after it: the 2 um input pair
+took noise off, while the 5 um mirror, shorter than the 10 um one before,
+and the larger current of sources that must exceed the whole tail gave it
+back. Three attempts to lower it are kept in Reference buffer design
+failures, section 6. The best, 10 um folding sources with a faster vbp
+line, reached 4.2 to 5.1 uV but raised READY before VOUT had settled at
+WAKE_CYCLES 0, so the row stands unmet in signoff/pending with the figure
+of this design.
 
-The table below refers VOUT's noise at low_current, the worst corner, to
+The table below refers VOUT's noise at slow_cold, the worst corner in
+band (fresh-clone CI run of section 5, extracted), to
 the electrodes of an ECG front end of gain 1, 10 and 100 in front of the
 ADC, beside the kT/C noise of the 20 pF sampling node itself (14.4 uV rms
 at 27 °C, 15.7 uV at 85 °C), which a sample takes as well.
@@ -256,9 +258,9 @@ Front-end gain  VOUT in band, at    VOUT wideband, at   kT/C of 20 pF at
                 the electrodes      the electrodes      85 °C, at the
                                                         electrodes
 ==============  ==================  ==================  ==================
-1               7.76 uV             41.0 uV             15.7 uV
-10              0.776 uV            4.10 uV             1.57 uV
-100             0.0776 uV           0.410 uV            0.157 uV
+1               7.50 uV             38.9 uV             15.7 uV
+10              0.750 uV            3.89 uV             1.57 uV
+100             0.0750 uV           0.389 uV            0.157 uV
 ==============  ==================  ==================  ==================
 
 7 vmid filter, precharge and kickback
@@ -314,31 +316,31 @@ The bench also reads vmid 50 ns after en_a (landing) and 8 us after en_a
 settled value, and the largest excursions of VOUT while the switch is
 closed and of vmid after it closes. These figures are printed in the
 bench's log and held by no row. The table below gives them, with the
-recovery, from ``signoff sim signoff/refbuf.toml kick --samples 0`` at the
-five corners on the cells of commit 0fab443 (reset to VSS, refbuf_ota and
-refbuf_cbias extracted).
+recovery, from the logs of the fresh-clone CI run of section 5 (reset to
+VSS, refbuf_ota and refbuf_cbias extracted).
 
 ============  ========  ==========  ==========  ===========  ==========
 Corner        vmid      vmid        VOUT kick   vmid kick    Recovery
               landing   residue     (mV)        (mV)         (us)
               (mV)      (mV)
 ============  ========  ==========  ==========  ===========  ==========
-tt            -21.45    0.054       51.01       0.693        0.784
-slow_cold     -16.17    0.636       43.30       0.491        1.095
-fast_hot      -28.04    0.000       55.15       1.160        0.455
-low_current   -15.33    0.207       46.88       0.501        1.192
-high_current  -24.66    0.003       44.24       0.952        0.486
+tt            -22.74    -0.005      50.94       0.478        0.794
+slow_cold     -17.03    0.217       43.13       0.320        1.103
+fast_hot      -29.67    -0.001      55.02       0.886        0.465
+low_current   -16.41    -0.056      46.90       0.327        1.205
+high_current  -25.94    0.001       44.11       0.728        0.494
 ============  ========  ==========  ==========  ===========  ==========
 
-vmid now lands 15 to 28 mV low, against 4 to 11 mV before the rebias,
+vmid now lands 16 to 30 mV low, against 4 to 11 mV before the rebias,
 which doubled the input pair's gate area. The filter's upper half was
-trimmed for the earlier pair. The residue still decays with the divider's time constant, and the wake-up
-rows hold at every corner and load (section 5). With the reset to VDDA the
-same run gives recoveries of 0.49 to 1.21 us at four corners, but 8.49 us
-at fast_hot: the kick lifts vmid by 0.87 mV there, more than the 0.66 mV
-band, and VOUT follows it back with vmid. No row holds the recovery with
-the reset to VDDA. The track time of that setting, which the ADC needs,
-is 0.41 us at fast_hot (table above).
+trimmed for the earlier pair. The residue still decays with the divider's
+time constant, and the wake-up rows hold at every corner and load
+(section 5). With the reset to VDDA the same run gives recoveries of 0.49
+to 1.22 us at four corners, but 8.50 us at fast_hot: the kick lifts vmid
+by 0.71 mV there, more than the 0.66 mV band, and VOUT follows it back
+with vmid. No row holds the recovery with the reset to VDDA. The track
+time of that setting, which the ADC needs, is 0.41 us at fast_hot (table
+above).
 
 8 Loads and mismatch
 ====================
