@@ -16,10 +16,10 @@ refbuf macro wake-up with the sequencer cells
 * from there Newton either never converged again (time step too small at
 * the slow and skewed corners) or put the bias_meta master latch on its
 * metastable point, where Gear held it until bias_ok rose (one cycle early).
-* 3 fC takes 18 % fewer time points than the 1 fC of the first fix and gave
-* the same figures to 0.1 ns and 0.01 mV in runs at all five corners with
-* WAKE_CYCLES 0, 8 and 15, every edge on its RTL cycle.
-.options klu chgtol=3e-15
+* 3 fC took 18 % fewer time points and gave the same figures at the five
+* corners, but at fs, 0 C, 1.32 V and bcs the step collapsed on clk_f at
+* 16 us (make crossings), so the deck keeps 1 fC.
+.options klu chgtol=1e-15
 
 .param wake_cycles = 8
 .param cload       = 20p

@@ -447,8 +447,8 @@ refbuf_cbias extracted unless the entry says schematic.
        153 CPU-minutes, and the divider_slip fault reran one.
      - The locked wake rows name their setting, so they share runs, the
        30 pF READY row runs on the core deck, the fault fails the error
-       row over mismatch on the offset bench, the wake deck's step
-       control watches 3 fC in place of 1 fC, and the three short
+       row over mismatch on the offset bench, the drawn blocks are
+       simulated with their parallel fingers merged, and the three short
        configurations run beside the macro's.
      - .ci/run wall time in the README
 

@@ -625,6 +625,11 @@ noise and power-down benches and of a margin deck at the 40 crossings.
      - The start-up deck runs with gmin and abstol ten times their
        defaults. slow_cold then gives 1.20 us from ground and 3.29 us from
        the supply, as on the schematic.
+   * - Whole-macro wake deck stopped with "Timestep too small" on clk_f at
+       16 us at fs_0c_1v32_bcs, WAKE_CYCLES = 0 (make crossings)
+     - The deck's step control had been eased from 1 fC to 3 fC of charge
+       to save CI time, and the five corners had run clean with it.
+     - Back to 1 fC, the value that the deck's first fix chose.
    * - Core wake deck: "fast_a falls at 19.5042 us with the clock steady"
        at high_current, WAKE_CYCLES = 15
      - At sf, 85 °C and 1.08 V the clock buffer into 20 fF is 0.4 ns slower

@@ -38,9 +38,10 @@ figures are in [the datasheet](doc/datasheet.rst).
 ## 2 Results
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-26 at commit aca4bde (`signoff run` on every configuration from
+2026-12-26 at commit COMMIT (`signoff run` on every configuration from
 `make test`). The OTA and the cascode bias generator are simulated from
-their extracted layouts and the other analog blocks from their schematics,
+their extracted layouts, with each group of parallel fingers merged into
+one device, and the other analog blocks from their schematics,
 with the sequencer as kit transistor cells, except the saturation margin and
 the branch share, which signoff/refbuf_margin.toml takes from the
 schematics (same commit). The model row compares the real-number model with
