@@ -70,19 +70,27 @@ than the whole tail everywhere.
 ============
 
 The wake deck ran at the eight crossings below, chosen where the short
-benches gave the lowest bias current, gain, bandwidth or supply, for
-WAKE_CYCLES 0, 8 and 15 and for the 30 pF case of the row
-ready_after_settle_30p. It comes from the run of ``make crossings`` on
-2026-12-25 (extracted OTA and cascode bias, the other blocks schematic,
-the sequencer as kit transistor cells). Every one of the 40 runs
-converged, every edge of en_a, fast_a and READY fell on the RTL's clock
-cycle, and every wake row was met. The margin column includes the 30 pF
-case, which gives its lowest value of 0.557 us at ss_0c_1v08_wcs.
+benches of the earlier design gave the lowest bias current, gain,
+bandwidth or supply, for WAKE_CYCLES 0, 8 and 15. The 30 pF case of the
+row ready_after_settle_30p now runs on the core deck and is left out. The
+table comes from the run of ``make crossings`` on 2026-12-26 at commit
+5b40c53 (extracted OTA and cascode bias with merged fingers, the other
+blocks schematic, the sequencer as kit transistor cells), whose tree held
+edits to documents only. 23 of the 24 runs converged, and in every one of
+them each edge of en_a, fast_a and READY fell on the RTL's clock cycle and
+every wake row held at its limit. The run at fs_0c_1v32_bcs with
+WAKE_CYCLES = 0 stopped with "Timestep too small" on clk_f at 16 us, with
+the wake deck's step control at 3 fC of charge. The deck now keeps its
+1 fC (Reference buffer design failures, section 8), and that run is
+repeated below.
 
 .. include:: crossings_wake.rst
 
+RERUN_TEXT
+
 The enabled VDDA current, whose row holds at the typical corner only,
-reaches 30.8 uA at ff_85c_1v32_bcs, as at the locked fast_hot corner.
+reaches 54.1 uA at ff_85c_1v32_bcs, where the bias current is highest and
+each folding source carries more than the whole tail.
 
 4 Failures found at the crossings and mended
 ============================================

@@ -357,8 +357,9 @@ The landed quiet-reference design was run again on a fresh clone, at
 crossings of process, supply, temperature and rhigh, and read as
 netlists, benches and waveforms. The first finding corrected the corners
 of the locked limits themselves. The figures in the Fix column come from
-``signoff sim`` on the cells of commit 0fab443, with refbuf_ota and
-refbuf_cbias extracted unless the entry says schematic.
+the fresh-clone CI run named in the datasheet, section 5, and from ``make
+crossings`` on the same cells, with refbuf_ota and refbuf_cbias extracted
+unless the entry says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -389,11 +390,13 @@ refbuf_cbias extracted unless the entry says schematic.
      - Thick-oxide NMOS output cascode, 25 um by 5 um mirror, wider
        folding sources and cascodes, and cascode lines from replicas at
        the current density of the device under each cascode, with a share
-       of the vbcp replica's current switched in with the fast leg. Gain
-       68.2 dB at high_current, 64.5 dB with the fast leg on, phase margin
-       66.2 degrees or more. On the schematic the margin deck gives
-       54.6 mV or more and a branch share of 42.7 % or more at all 40
-       crossings, and in-band noise of 5.7 to 6.7 uV.
+       of the vbcp replica's current switched in with the fast leg. Each
+       folding source gives more than the whole tail. Gain 66.9 dB at
+       high_current, 64.4 dB with the fast leg on, 65.7 dB or more in
+       every mismatch sample, phase margin 66.0 degrees or more. On the
+       schematic the margin deck gives 52.2 mV or more and a branch share
+       of 51.4 % or more at all 40 crossings. In-band noise 6.35 to
+       7.50 uV.
      - gain_margin (63 dB, fast leg off and on), gain_mismatch at
        high_current and fast_hot, pm_mismatch, sat_margin and
        branch_share at the five corners, make crossings
@@ -403,7 +406,8 @@ refbuf_cbias extracted unless the entry says schematic.
        samples: READY margin 0.04 to 1.68 us, so about 7 % of parts would
        raise READY before VOUT settles.
      - Open. The mismatch rows still run at tt with 20 pF. The nominal
-       margin at that point is 1.55 us on the rebiased cells (schematic).
+       READY margin at that point is 1.12 us on the landed cells
+       (ready_margin_load, low_current, 30 pF).
      - listed in signoff/pending
    * - Q4
      - medium
@@ -413,7 +417,7 @@ refbuf_cbias extracted unless the entry says schematic.
      - A thin-oxide NMOS leaks about 10 nA per um at ff and 85 °C from
        0.5 um of length up, so the four switches are thick oxide and sit
        under their sinks. The clamp gates follow vbp through a switch
-       and sit at VSS in power-down. 39.8 nA at fast_hot.
+       and sit at VSS in power-down. 42.7 nA at fast_hot.
      - idd_pd_margin (50 nA) at every corner
    * - Q5
      - medium
