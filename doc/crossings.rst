@@ -86,7 +86,12 @@ repeated below.
 
 .. include:: crossings_wake.rst
 
-RERUN_TEXT
+The run at fs_0c_1v32_bcs with WAKE_CYCLES = 0 was repeated alone with
+``signoff sim build/crossings/crossings_refbuf.toml wake --corner
+fs_0c_1v32_bcs --at wake_cycles=0`` at commit 8e0f6c0, with the deck's
+1 fC. It converged, both edges fell on their RTL cycles, VOUT settled
+4.88 us after EN, READY rose 5.10 us later, the error after READY was
+0.37 mV and the overshoot 0.03 %.
 
 The enabled VDDA current, whose row holds at the typical corner only,
 reaches 54.1 uA at ff_85c_1v32_bcs, where the bias current is highest and

@@ -672,10 +672,15 @@ guard rings.
 14 Crossings
 ============
 
-Every block's shortest bench was run once at the 40 crossings of MOS
-corner, temperature, VDDA and passives that the specification's ranges
-allow, and the wake bench at eight of them. The results, failures
-included, are kept in Reference buffer results at crossings. Two failures
-found there were mended in the design: the open-loop gain fell to 45.4 dB at
-ss, 85 °C, 1.08 V with bcs passives, and the current source's local loop
-lost its gain at the same crossing.
+Every short bench and the saturation margin deck were run once at the 40
+crossings of MOS corner, temperature, VDDA and passives that the
+specification's ranges allow, and the wake bench at eight of them, by
+``make crossings`` on the landed design. The results, failures included,
+are kept in Reference buffer results at crossings. Every row of the short
+benches held at all 40 crossings. The start-up deck printed 0 us at
+ss_0c_1v08_wcs, where its operating point with the presets fell back to a
+running loop, which the deck's present options mend. The margin deck gave
+52.2 mV or more and a branch share of 51.4 % or more. 23 of the 24 wake
+runs converged and met every wake row, and the one that stopped, at
+fs_0c_1v32_bcs with the step control then eased to 3 fC, is repeated there
+with the deck's 1 fC.
