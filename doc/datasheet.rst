@@ -125,8 +125,8 @@ Here s is the first edge that samples bias_ok high.
 =========
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-26 at commit 81e50ed (``signoff run signoff/refbuf.toml`` from
-``make test``, 801 s of wall time on 8 cores). In every transistor
+2026-12-26 at commit 8e0f6c0 (``signoff run signoff/refbuf.toml`` from
+``make test``, 875 s of wall time on 8 cores). In every transistor
 bench refbuf_ota and refbuf_cbias are simulated from their extracted
 layouts (capacitance only, each group of parallel fingers merged into one
 device by scripts/merge_fingers.tcl) and refbuf_div, refbuf_ibias and
@@ -355,22 +355,22 @@ measured bias_ok, raises it, 0.235 ns later as in the macro. The table
 below compares both decks at tt with 20 pF on the landed design, the whole
 macro from the fresh-clone CI run of section 5 and the core from ``signoff
 sim signoff/refbuf.toml wake_core --corner tt --samples 0 --at cload=20p
---at wake_cycles=0,15`` at the same commit, 81e50ed, with the OTA and
-cascode bias generator extracted in both. The core deck gives every time
-within 0.5 ns of the macro's and the overshoot within 0.0001 percentage
-points.
+--at wake_cycles=0,15`` at commit 81e50ed, whose cells and core deck are
+those of the CI run, with the OTA and cascode bias generator extracted in
+both. The core deck gives every time within 0.5 ns of the macro's and the
+overshoot within 0.0001 percentage points.
 
 ===============  ===========  ===========  ========  ==========
 Figure           WAKE_CYCLES  Whole macro  Core      Difference
 ===============  ===========  ===========  ========  ==========
-settle_us        0            5.69398      5.69436   +0.38 ns
+settle_us        0            5.69399      5.69436   +0.37 ns
 ready_us         0            9.98437      9.98431   −0.06 ns
-ready_margin_us  0            4.29038      4.28995   −0.43 ns
+ready_margin_us  0            4.29037      4.28995   −0.42 ns
 overshoot_pct    0            0.0000       0.0000    0.0000
-settle_us        15           5.56325      5.56285   −0.40 ns
+settle_us        15           5.56330      5.56285   −0.45 ns
 ready_us         15           18.9844      18.9843   −0.1 ns
 ready_margin_us  15           13.4211      13.4215   +0.4 ns
-overshoot_pct    15           0.09640      0.09645   +0.0001
+overshoot_pct    15           0.09647      0.09645   −0.0000
 ===============  ===========  ===========  ========  ==========
 
 The two decks were compared once more at the condition of
@@ -658,7 +658,7 @@ refbuf_ota and refbuf_cbias are drawn, and the sequencer's cells come from
 the stock flow. refbuf_div, refbuf_ibias and refbuf_park are not drawn yet,
 so their areas are estimates by scripts/area_estimate.tcl. Each device
 counts with 0.5 um on every side, and the sum is scaled by the larger ratio
-of drawn area to device area of the two drawn blocks (4.4 for the OTA, 3.5
+of drawn area to device area of the two drawn blocks (6.2 for the OTA, 5.9
 for refbuf_cbias). The estimate is therefore on the high side for the
 divider, whose long rhigh strips pack more densely than the OTA's guarded
 rows. It leaves out the divider's 7090 um² of MIM, which the plan places

@@ -38,7 +38,7 @@ figures are in [the datasheet](doc/datasheet.rst).
 ## 2 Results
 
 The figures below come from the fresh-clone CI run of .ci/run on
-2026-12-26 at commit COMMIT (`signoff run` on every configuration from
+2026-12-26 at commit 8e0f6c0 (`signoff run` on every configuration from
 `make test`). The OTA and the cascode bias generator are simulated from
 their extracted layouts, with each group of parallel fingers merged into
 one device, and the other analog blocks from their schematics,
@@ -54,49 +54,52 @@ every setting that its row runs, unless the row names one corner.
 
 | Figure | Limit | Worst | Where |
 |--------|-------|-------|-------|
-| VOUT error after READY, typical corner | at most 4 mV | 0.1493 mV | tt |
-| VOUT error after READY | at most 4 mV | 0.8236 mV | fast_hot |
-| EN to VOUT settled within 0.1 %, 20 pF | at most 20 us | 17.42 us | low_current wake_cycles=15 |
+| VOUT error after READY, typical corner | at most 4 mV | 0.4143 mV | tt wake_cycles=8 |
+| VOUT error after READY, WAKE_CYCLES = 0, 8 and 15 | at most 4 mV | 1.973 mV | slow_cold wake_cycles=0 |
+| EN to VOUT settled within 0.1 %, 20 pF | at most 20 us | 17.12 us | high_current wake_cycles=15 |
 | EN to READY, EN just after a CLK edge | at most 20 us | 18.98 us | slow_cold wake_cycles=15 |
-| READY rise after VOUT settled, 20 pF | at least 0 us | 1.054 us | slow_cold wake_cycles=0 |
-| READY rise after VOUT settled, 30 pF, WAKE_CYCLES = 0, 1.32 V | at least 0 us | 4.356 us | low_current cload=30p vdd=1.32 wake_cycles=0 |
-| VOUT overshoot on wake-up, 20 pF | at most 10 % | 0.5681 % | high_current wake_cycles=0 |
-| VOUT overshoot on wake-up, 5 and 30 pF (core deck) | at most 10 % | 5.687 % | high_current cload=5p wake_cycles=0 |
-| EN to VOUT settled, 5 and 30 pF (core deck) | at most 20 us | 17.45 us | low_current cload=30p wake_cycles=15 |
-| READY rise after VOUT settled, 5 and 30 pF (core deck) | at least 0 us | 0.5117 us | slow_cold cload=30p wake_cycles=0 |
-| EN to VOUT settled, 30 mismatch samples, WAKE_CYCLES = 0 (core deck) | at most 20 us | 6.175 us | tt cload=20p wake_cycles=0 sample 4 |
-| READY rise after VOUT settled, 30 mismatch samples (core deck) | at least 0 us | 3.809 us | tt cload=20p wake_cycles=0 sample 4 |
-| Enabled VDDA current | at most 30 uA | 27.31 uA | tt |
-| Enabled VDDA current, stretch | at most 15 uA | 27.31 uA, missed | tt |
-| OTA open-loop gain | at least 60 dB | 61.87 dB | fast_hot |
-| OTA open-loop gain, fast leg on | at least 60 dB | 61.62 dB | fast_hot fast=1 |
-| OTA gain, every one of 30 mismatch samples | at least 60 dB | 60.32 dB | low_current cload=20p fast=0 sample 2 |
-| Unity-gain bandwidth, 20 pF, fast leg off | at least 500 kHz | 693.5 kHz | slow_cold cload=20p fast=0 |
-| Unity-gain bandwidth, every one of 30 mismatch samples | at least 500 kHz | 702.4 kHz | low_current cload=20p fast=0 sample 23 |
-| Phase margin, 5 to 30 pF, fast leg off and on | at least 60° | 61 deg | fast_hot cload=5p fast=1 |
-| VDDA ripple rejection at 1 kHz, stretch | at least 40 dB | 54.22 dB | slow_cold |
-| VDDA ripple rejection at 1 kHz | at least 40 dB | 54.22 dB | slow_cold |
-| Offset sigma, 30 mismatch samples | at most 4 mV | 0.6076 mV | tt, sigma of 30 samples |
-| Output error, every one of 30 mismatch samples | within ±6 mV | -1.437 mV | low_current sample 9 |
-| Output noise, 0.5 to 150 Hz, 20 pF | at most 3 uV | 7.761 uV, missed | low_current |
-| Output noise, 0.5 Hz to 100 MHz, 20 pF (estimate from .noise) | at most 50 uV | 41.37 uV | fast_hot |
-| Recovery from a 2 pF sampling kick to within 0.1 % | at most 1.5 us | 1.042 us | slow_cold |
-| Power-down VDDA current | at most 100 nA | 91.79 nA | fast_hot |
-| Start-up to 90 % of bias current, from ground | at most 10 us | 1.7 us | low_current |
-| Start-up to 90 % of bias current, from supply | at most 10 us | 3.285 us | slow_cold |
-| Start-up to 90 % of bias current, from the parked state | at most 10 us | 1.389 us | low_current |
+| READY rise after VOUT settled, 20 pF | at least 0 us | 1.682 us | slow_cold wake_cycles=0 |
+| READY rise after VOUT settled, 30 pF, WAKE_CYCLES = 0, 1.32 V (core deck) | at least 0 us | 1.445 us | low_current cload=30p vdd=1.32 wake_cycles=0 |
+| VOUT overshoot on wake-up, 20 pF | at most 10 % | 0.2641 % | high_current wake_cycles=0 |
+| VOUT overshoot on wake-up, 5 and 30 pF (core deck) | at most 10 % | 3.782 % | slow_cold cload=5p wake_cycles=0 |
+| EN to VOUT settled, 5 and 30 pF (core deck) | at most 20 us | 17.12 us | tt cload=5p wake_cycles=15 |
+| READY rise after VOUT settled, 5 and 30 pF (core deck) | at least 0 us | 1.117 us | low_current cload=30p wake_cycles=0 |
+| EN to VOUT settled, 30 mismatch samples, WAKE_CYCLES = 0 (core deck) | at most 20 us | 5.951 us | tt cload=20p wake_cycles=0 sample 8 |
+| READY rise after VOUT settled, 30 mismatch samples (core deck) | at least 0 us | 4.033 us | tt cload=20p wake_cycles=0 sample 8 |
+| Enabled VDDA current | at most 30 uA | 28.3 uA | tt wake_cycles=8 |
+| Enabled VDDA current, stretch | at most 15 uA, stretch | 28.3 uA, missed | tt wake_cycles=8 |
+| OTA open-loop gain | at least 60 dB | 66.86 dB | high_current |
+| OTA open-loop gain, fast leg on | at least 60 dB | 64.36 dB | high_current cload=20p fast=1 |
+| OTA open-loop gain with 3 dB to spare, fast leg off and on | at least 63 dB | 64.36 dB | high_current cload=20p fast=1 |
+| OTA gain, every one of 30 mismatch samples at high_current and fast_hot | at least 60 dB | 65.65 dB | high_current cload=20p fast=0 sample 7 |
+| Unity-gain bandwidth, 20 pF, fast leg off | at least 500 kHz | 599.5 kHz | low_current cload=20p fast=0 |
+| Unity-gain bandwidth, every one of 30 mismatch samples | at least 500 kHz | 555.9 kHz | low_current cload=20p fast=0 sample 19 |
+| Phase margin, 5 to 30 pF, fast leg off and on | at least 60 deg | 66.05 deg | fast_hot cload=5p fast=1 |
+| Phase margin, 5 pF, fast leg on, every one of 30 mismatch samples | at least 60 deg | 65.41 deg | fast_hot cload=5p fast=1 sample 23 |
+| VDDA ripple rejection at 1 kHz, stretch | at least 40 dB, stretch | 58.17 dB | low_current |
+| VDDA ripple rejection at 1 kHz | at least 40 dB | 58.17 dB | low_current |
+| Offset sigma, 30 mismatch samples | at most 4 mV | 0.6202 mV | tt, sigma of 30 samples |
+| Output error, every one of 30 mismatch samples at low_current and fast_hot | within ±6 mV | -2.814 mV | fast_hot sample 20 |
+| Output noise, 0.5 to 150 Hz, 20 pF | at most 3 uV | 7.505 uV, missed | slow_cold |
+| Output noise, 0.5 Hz to 100 MHz, 20 pF (estimate from .noise) | at most 50 uV | 42.32 uV | fast_hot |
+| Recovery from a 2 pF sampling kick to within 0.1 % | at most 1.5 us | 1.205 us | low_current |
+| Power-down VDDA current | at most 100 nA | 42.71 nA | fast_hot |
+| Power-down VDDA current, half the limit | at most 50 nA | 42.71 nA | fast_hot |
+| Start-up to 90 % of bias current, from ground | at most 10 us | 1.54 us | low_current |
+| Start-up to 90 % of bias current, from supply | at most 10 us | 3.292 us | slow_cold |
+| Start-up to 90 % of bias current, from the parked state | at most 10 us | 1.569 us | low_current |
 | Bias current after a 1 ms ramp over its normal value | 0.9 to 1.1 | 1 to 1 | every corner |
-| Current source loop phase margin | at least 45° | 94.78 deg | slow_cold |
-| Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.555 to 0.822 | every corner |
-| Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.557 to 0.77 | every corner |
-| Model against transistors, en_a to VOUT within 0.1 % | at most 10 % | 8.409 % | tt |
-| Sequencer bench failures, RTL around the model | 0 | 0 | tt |
-| Unknown sequencer outputs after reset in Icarus | 0 | 0 | tt |
-| Route and antenna violations of the routed sequencer | 0 | 0 | tt |
+| Current source loop phase margin | at least 45 deg | 94.78 deg | slow_cold |
+| Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.558 to 0.8224 | every corner |
+| Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.558 to 0.7703 | every corner |
+| Model against transistors, en_a to VOUT within 0.1 % | at most 10 % | 2.393 % | tt |
+| Sequencer bench failures, RTL around the model | at most 0 | 0 | tt |
+| Unknown sequencer outputs after reset in Icarus | at most 0 | 0 | tt |
+| Route and antenna violations of the routed sequencer | at most 0 | 0 | tt |
 | Setup slack of the sequencer, 5 % derate, slow corner | at least 0 ns | 8.942 ns | tt |
 | Hold slack of the sequencer, 5 % derate, fast corner | at least 0 ns | 0.135 ns | tt |
-| Saturation margin of the OTA and bias devices, fast leg off and on | at least 50 mV | 60.87 mV | fast_hot, schematic (signoff/refbuf_margin.toml) |
-| Folded branch current over its folding source current | at least 40 % | 51.8 % | low_current, schematic (signoff/refbuf_margin.toml) |
+| Saturation margin of the OTA and bias devices, fast leg off and on | at least 50 mV | 56.62 mV | low_current, schematic (signoff/refbuf_margin.toml) |
+| Folded branch current over its folding source current | at least 40 % | 53.93 % | fast_hot, schematic (signoff/refbuf_margin.toml) |
 
 signoff/refbuf.toml ends with SIGNOFF OPEN. Its one failing row, the
 in-band noise, is missed after three recorded attempts and stands in
@@ -158,8 +161,8 @@ in part. Its last lines give the violations of each rule, and it exits with
 runs `make test`. Beside it, `make` runs on a clean clone of the same commit,
 so that the README's first command is tried as a new user would type it. It
 prints signoff/pending first. On this machine (8 cores) the whole run took
-2958 s of wall time in the fresh-clone run of 2026-12-26 that made the
-figures above. It ends with SIGNOFF OPEN for signoff/refbuf.toml, whose
+875 s of wall time in the fresh-clone run of 2026-12-26 at commit 8e0f6c0
+that made the figures above. It ends with SIGNOFF OPEN for signoff/refbuf.toml, whose
 only failing row, the in-band noise, stands in signoff/pending, with
 SIGNOFF PASS for the two drawn blocks and the saturation margin, and with
 exit status 0.
