@@ -406,8 +406,9 @@ unless the entry says schematic.
        samples: READY margin 0.04 to 1.68 us, so about 7 % of parts would
        raise READY before VOUT settles.
      - Open. The mismatch rows still run at tt with 20 pF. The nominal
-       READY margin at that point is 1.12 us on the landed cells
-       (ready_margin_load, low_current, 30 pF).
+       READY margin at that point is 1.21 us on the landed cells
+       (ready_margin_load at slow_cold, 30 pF, WAKE_CYCLES 0, CI run),
+       against 0.51 us before the rebias.
      - listed in signoff/pending
    * - Q4
      - medium
