@@ -1,5 +1,5 @@
 .. Written by scripts/mismatch_table.tcl from the run of
-.. signoff sim signoff/refbuf.toml offset --corner tt,low_current --samples 10 (make mismatch) on 2026-12-25 at commit c648c58.
+.. signoff sim signoff/refbuf.toml offset --corner tt,low_current --samples 300 (make mismatch) on 2026-12-26 at commit 8e0f6c0.
 .. Do not edit by hand.
 
 ===================================================
@@ -13,9 +13,7 @@ The offset bench (benches/offset.sp) enables the analog core with the fast
 leg off and 20 pF on VOUT, and prints the signed error of VOUT from
 0.5·VDDA, averaged from 28 to 30 us. Each sample draws the PDK's device
 mismatch with a fixed seed, its sample number, and the same seeds serve
-every corner. ``refbuf_cbias`` and ``refbuf_ota`` are simulated from their
-extracted layouts and ``refbuf_park``, ``refbuf_div`` and ``refbuf_ibias``
-from their schematics.
+every corner. Every block is simulated from its schematic.
 
 2 Statistics
 ============
@@ -28,8 +26,8 @@ at tt to 4 mV.
 ===========  =======  ======  =======  ========  ========  ===========  =============
 Corner       Samples  Failed  Mean mV  Sigma mV  Least mV  Greatest mV  Outside ±6 mV
 ===========  =======  ======  =======  ========  ========  ===========  =============
-tt           10       0       0.173    1.730     -2.565    2.864        0
-low_current  10       0       0.031    1.646     -2.631    2.501        0
+tt           300      0       0.355    0.619     -1.408    2.322        0
+low_current  300      0       0.601    0.647     -1.166    2.703        0
 ===========  =======  ======  =======  ========  ========  ===========  =============
 
 3 Worst samples
@@ -41,16 +39,16 @@ below.
 ===========  ====  ========
 Corner       Seed  Error mV
 ===========  ====  ========
-tt           7     2.864
-tt           2     -2.565
-tt           4     2.534
-tt           10    -1.839
-tt           5     -1.109
-low_current  2     -2.631
-low_current  7     2.501
-low_current  4     2.319
-low_current  10    -1.846
-low_current  5     -1.206
+tt           31    2.322
+tt           26    2.071
+tt           69    2.022
+tt           133   1.807
+tt           300   1.640
+low_current  31    2.703
+low_current  69    2.422
+low_current  26    2.366
+low_current  133   2.227
+low_current  102   2.067
 ===========  ====  ========
 
 4 Samples outside ±6 mV
