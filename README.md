@@ -119,7 +119,7 @@ buffer results at crossings.
 | Command          | What it does |
 |------------------|--------------|
 | `make`           | synthesises the sequencer into build/syn/refbuf_seq.spice, draws the OTA and the cascode bias generator, and runs one wake-up of the macro at the typical corner (WAKE_CYCLES = 8, 20 pF) |
-| `make layout`    | runs the Magic Tcl scripts in layout/ and writes build/layout/refbuf_ota.gds and refbuf_cbias.gds |
+| `make layout`    | runs the Magic Tcl scripts in layout/ and writes build/layout/refbuf_ota.gds and refbuf_cbias.gds, then extracts them with `signoff extract` (layout/extract.toml) and writes the netlists that the benches simulate, with parallel fingers merged, to build/merged/ (scripts/merge_fingers.tcl) |
 | `make rules`     | measures LU.b and the wide-metal spacing on each drawn block with scripts/layout_rules.tcl |
 | `make test`      | runs the unit tests (waveform and model measurements, core wake READY, mismatch table, datasheet tables, edge check, rule measurement, area estimate, flow report reading, sequencer testbench on RTL and netlist), `make rules`, then `signoff run` on every configuration in signoff/, which includes the model, seq and flow benches |
 | `make crossings` | runs every short bench at the 40 crossings and the wake bench at eight of them, outside CI, and writes the tables in doc/ |
@@ -149,7 +149,7 @@ in part. Its last lines give the violations of each rule, and it exits with
 | syn/       | Yosys Tcl script that maps the sequencer onto sg13g2_stdcell |
 | flow/      | stock OpenROAD flow settings, constraints and bench script of the sequencer |
 | benches/   | ngspice decks, one per bench of signoff/refbuf.toml, the model's decks and the sequencer bench around the model |
-| layout/    | Magic Tcl scripts of the drawn OTA and cascode bias generator |
+| layout/    | Magic Tcl scripts of the drawn OTA and cascode bias generator, and the configuration that extracts them |
 | scripts/   | Tcl measurements of the wake, core wake and model benches, the mismatch table, the layout-rule measurement, area estimate, crossing and datasheet scripts |
 | signoff/   | sign-off configurations (the macro, the two drawn blocks, and the saturation margin on the schematics), locked limits copies and the pending list |
 | tests/     | unit tests, sequencer testbench, planted faults, test cases |
