@@ -73,8 +73,8 @@ foreach line [read_lines $extracted_path] {
                 error "$name has no $key"
             }
         }
-        # pre_layout only selects the kit's RF subcircuit, which is off
-        # here. Any other parameter, m above all, would be lost in the merge.
+        # pre_layout is declared by the kit's MOS subcircuits and read by none
+        # of them. Any other parameter, m above all, would be lost in the merge.
         foreach key [dict keys $params] {
             if {$key ni {w l ad as pd ps pre_layout}} {
                 error "$name has parameter $key, which the merge would drop"
