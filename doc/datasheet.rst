@@ -25,7 +25,8 @@ at least 0.45 V at tt. Its current is 0.466 uA at tt and spans 0.363 to
 0.812 uA over the five corners (schematic current source, startup bench of
 the run in section 5). The bias current rises with temperature, because
 rhigh's resistance falls faster than VGS, and the OTA's tail spans 4.9 to
-16.5 uA between the low_current and high_current corners. A wide-swing
+16.5 uA between the low_current and high_current corners (margin deck,
+schematic). A wide-swing
 cascode generator turns this current into the OTA's bias lines. Each
 cascode line comes from a replica of the device under the cascode at that
 device's current density, standing on a short rhigh segment, so the drain

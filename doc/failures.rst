@@ -609,6 +609,16 @@ noise and power-down benches and of a margin deck at the 40 crossings.
        fingers merged into one device of ng fingers, facing as in the
        schematic, with junction areas summed (scripts/merge_fingers.tcl).
        The same deck then runs 8 us in 9 s, as the schematic does.
+   * - READY only 0.34 us after VOUT settled at slow_cold, 20 pF,
+       WAKE_CYCLES = 0, with the drawn blocks extracted, against 2.8 us on
+       the schematic (core wake deck)
+     - The OTA's vp gate track ran beside vn's and coupled 35 fF to it.
+       VOUT, which is vn, rises 0.54 V during the wake-up slew and lifted
+       vmid by about 1.8 mV through that coupling.
+     - vp's tracks between vss shields and its lane away from the other
+       lanes: 1.5 fF to vn, and 1.68 us of margin at the same point. The
+       remaining 7 fF to tail and to fold1 are the pair's own contact
+       strips.
    * - Core wake deck stopped with "Timestep too small" near 5.0 us,
        trouble with node vout, in mismatch sample 27 at tt in the CI run
        and at slow_cold with 30 pF, with the drawn blocks extracted
