@@ -46,9 +46,9 @@ conducting input device in saturation and the wake-up overshoot small.
 
 The pins of the macro are listed below.
 
-================  ==========  ==============  ==============================================
+================  ==========  ==============  ========================================================================
 Pin               Type        Domain          Function
-================  ==========  ==============  ==============================================
+================  ==========  ==============  ========================================================================
 VDDA              supply      1.08 to 1.32 V  analog supply
 VDDD              supply      1.08 to 1.32 V  logic supply, independent of VDDA
 VSS               ground                      common ground and substrate
@@ -57,8 +57,8 @@ CLK               input       VDDD            1 MHz
 RST_N             input       VDDD            asynchronous reset, active low
 EN                input       VDDD            enable; low clears the sequencer at once
 WAKE_CYCLES[3:0]  input       VDDD            fast-charge cycles, static while EN is high
-READY             output      VDDD            high only while VOUT is settled
-================  ==========  ==============  ==============================================
+READY             output      VDDD            high once VOUT has settled, except in the open cases of sections 4 and 8
+================  ==========  ==============  ========================================================================
 
 Every sequencer output is low in power-down, so a dead VDDD or an asserted
 RST_N parks the analog core.
@@ -122,6 +122,9 @@ READY falls after bias_ok is lost      within 2 edges
 
 Here s is the first edge that samples bias_ok high.
 
+With EN high while VDDA ramps up, READY can rise before VOUT has settled,
+because no supply detector qualifies bias_ok yet (R13, open).
+
 5 Figures
 =========
 
@@ -159,8 +162,8 @@ the divider draws 2.4 uA for its 0.12 MOhm, so the current grew from the
 With WAKE_CYCLES of 8 or 15, VOUT settles only after the fast leg turns
 off wherever that step moves VOUT by more than the 0.1 % band (up to
 0.92 mV at fast_hot and high_current, wake figure fast_off_step_mv of the
-same run), and before it elsewhere. READY still rises after VOUT has
-settled at every corner and setting. The bias current spans a factor of
+same run), and before it elsewhere. With nominal devices, READY rises
+after VOUT has settled at every corner and setting. The bias current spans a factor of
 3.4 over the corners, and so do the OTA's bandwidth and slew rate.
 
 The plots below are drawn by scripts/datasheet_plots.gp from the wake,
@@ -384,9 +387,12 @@ of commit ee407dc, OTA and cascode bias extracted. VOUT settled at
 The rows overshoot_load, settle_load and ready_margin_load hold the wake-up
 at 5 and 30 pF with WAKE_CYCLES 0 and 15 at every corner, and
 settle_mismatch and ready_margin_mismatch hold it over 30 mismatch samples
-at tt with WAKE_CYCLES 0. Each folding source gives more than the whole
-tail, so each folded branch carries more than half of its source at every
-crossing, and a mismatch of the source, its tail half and the cascode bias
+at tt with WAKE_CYCLES 0. At slow_cold with WAKE_CYCLES 0, READY was seen
+to rise before VOUT had settled in some mismatch samples at 20 and 30 pF,
+more often when EN had been low for under 1 us before the enable. This
+case (Q3) is open and has no row yet. Each folding source gives more than
+the whole tail, so each folded branch carries more than half of its source
+at every crossing, and a mismatch of the source, its tail half and the cascode bias
 references leaves the folding node above its clamp while the pair slews.
 Each loop and error row over mismatch runs where its figure is tightest,
 30 fixed-seed samples each: gain_mismatch at high_current and fast_hot,

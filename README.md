@@ -92,7 +92,7 @@ every setting that its row runs, unless the row names one corner.
 | Current source loop phase margin | at least 45 deg | 94.78 deg | slow_cold |
 | Bias current at the rise of bias_ok over its normal value | 0.5 to 0.9 | 0.558 to 0.8224 | every corner |
 | Bias current at the fall of bias_ok over its normal value | 0.3 to 0.9 | 0.558 to 0.7703 | every corner |
-| Model against transistors, en_a to VOUT within 0.1 % | at most 10 % | 2.393 % | tt |
+| Model against transistors, en_a to the first entry of VOUT into 0.1 % | at most 10 % | 2.393 % | tt |
 | Sequencer bench failures, RTL around the model | at most 0 | 0 | tt |
 | Unknown sequencer outputs after reset in Icarus | at most 0 | 0 | tt |
 | Route and antenna violations of the routed sequencer | at most 0 | 0 | tt |
