@@ -163,8 +163,9 @@ With WAKE_CYCLES of 8 or 15, VOUT settles only after the fast leg turns
 off wherever that step moves VOUT by more than the 0.1 % band (up to
 0.92 mV at fast_hot and high_current, wake figure fast_off_step_mv of the
 same run), and before it elsewhere. With nominal devices, READY rises
-after VOUT has settled at every corner and setting. The bias current spans a factor of
-3.4 over the corners, and so do the OTA's bandwidth and slew rate.
+after VOUT has settled at every corner and setting. The bias current
+spans a factor of 3.4 over the corners, and so do the OTA's bandwidth and
+slew rate.
 
 The plots below are drawn by scripts/datasheet_plots.gp from the wake,
 loop and noise benches of the same run. The wake-up runs at tt with
@@ -392,8 +393,9 @@ to rise before VOUT had settled in some mismatch samples at 20 and 30 pF,
 more often when EN had been low for under 1 us before the enable. This
 case (Q3) is open and has no row yet. Each folding source gives more than
 the whole tail, so each folded branch carries more than half of its source
-at every crossing, and a mismatch of the source, its tail half and the cascode bias
-references leaves the folding node above its clamp while the pair slews.
+at every crossing, and a mismatch of the source, its tail half and the
+cascode bias references leaves the folding node above its clamp while the
+pair slews.
 Each loop and error row over mismatch runs where its figure is tightest,
 30 fixed-seed samples each: gain_mismatch at high_current and fast_hot,
 where the stack has the least headroom, ugb_mismatch at low_current, the
